@@ -1,0 +1,224 @@
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "sky130A"
+GRID = 0.005
+
+# LAYERS
+# name: (GDS layer, datatype)
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "lvtn": (125, 44),
+    "hvi": (75, 20),
+    "lvid": (81, 60),
+    "boundary": (235, 4),
+    "marker": (200, 0),
+}
+
+# RULES
+# Values in um, each with its name in the kit's periphery rules.
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    name: str
+    text: str
+
+
+RULES = {
+    "nwell_width": Rule(0.84, "nwell.1", "n-well width"),
+    "nwell_space": Rule(1.27, "nwell.2a", "n-well spacing"),
+    "diff_width": Rule(0.15, "difftap.1", "diffusion and tap width"),
+    "gate_width": Rule(0.42, "difftap.2", "transistor width"),
+    "diff_space": Rule(0.27, "difftap.3", "diffusion and tap spacing"),
+    "nwell_enclose_pdiff": Rule(0.18, "difftap.8", "n-well enclosure of p+ diffusion"),
+    "ndiff_space_nwell": Rule(0.34, "difftap.9", "n+ diffusion to n-well spacing"),
+    "nwell_enclose_ntap": Rule(0.18, "difftap.10", "n-well enclosure of n+ tap"),
+    "ptap_space_nwell": Rule(0.13, "difftap.11", "p+ tap to n-well spacing"),
+    "mv_diff_width": Rule(0.29, "difftap.14", "thick-oxide diffusion width"),
+    "mv_diff_space": Rule(0.30, "difftap.15a", "thick-oxide diffusion spacing"),
+    "mv_ndiff_space_ptap": Rule(0.37, "difftap.15b", "thick-oxide n+ diffusion to p+ tap spacing"),
+    "poly_width": Rule(0.15, "poly.1a", "poly width"),
+    "poly_space": Rule(0.21, "poly.2", "poly spacing"),
+    "poly_space_diff": Rule(0.075, "poly.4", "field poly to diffusion spacing"),
+    "diff_extend_gate": Rule(0.25, "poly.7", "diffusion extension beyond gate"),
+    "poly_extend_gate": Rule(0.13, "poly.8", "poly extension beyond diffusion"),
+    "licon_size": Rule(0.17, "licon.1", "licon width and length"),
+    "licon_space": Rule(0.17, "licon.2", "licon spacing"),
+    "diff_enclose_licon": Rule(0.04, "licon.5a", "diffusion enclosure of licon"),
+    "diff_enclose_licon_one": Rule(0.06, "licon.5c", "diffusion enclosure of licon in one direction"),
+    "tap_enclose_licon_one": Rule(0.12, "licon.7", "tap enclosure of licon in one direction"),
+    "poly_enclose_licon": Rule(0.05, "licon.8", "poly enclosure of licon"),
+    "poly_enclose_licon_one": Rule(0.08, "licon.8a", "poly enclosure of licon in one direction"),
+    "licon_space_gate": Rule(0.055, "licon.11", "diffusion licon to gate spacing"),
+    "pc_space_pdiff": Rule(0.235, "licon.9", "poly licon to p+ diffusion spacing, with psdm.5a"),
+    "pc_space_diff": Rule(0.19, "licon.14", "poly licon to diffusion spacing"),
+    "npc_enclose_pc": Rule(0.10, "licon.15", "npc enclosure of poly licon"),
+    "npc_space_dc": Rule(0.09, "licon.4", "npc to diffusion licon spacing"),
+    "li_width": Rule(0.17, "li.1", "li width"),
+    "li_space": Rule(0.17, "li.3", "li spacing"),
+    "li_enclose_licon_one": Rule(0.08, "li.5", "li enclosure of licon in one direction"),
+    "li_area": Rule(0.0561, "li.6", "li area, um2"),
+    "mcon_size": Rule(0.17, "ct.1", "mcon width and length"),
+    "mcon_space": Rule(0.19, "ct.2", "mcon spacing"),
+    "met1_width": Rule(0.14, "m1.1", "met1 width"),
+    "met1_space": Rule(0.14, "m1.2", "met1 spacing"),
+    "met1_enclose_mcon": Rule(0.03, "m1.4", "met1 enclosure of mcon"),
+    "met1_enclose_mcon_one": Rule(0.06, "m1.5", "met1 enclosure of mcon on two adjacent edges"),
+    "met1_area": Rule(0.083, "m1.6", "met1 area, um2"),
+    "via_size": Rule(0.15, "via.1a", "via width and length"),
+    "via_space": Rule(0.17, "via.2", "via spacing"),
+    "met1_enclose_via": Rule(0.055, "via.4a", "met1 enclosure of via"),
+    "met1_enclose_via_one": Rule(0.085, "via.5a", "met1 enclosure of via on two adjacent edges"),
+    "met2_width": Rule(0.14, "m2.1", "met2 width"),
+    "met2_space": Rule(0.14, "m2.2", "met2 spacing"),
+    "met2_enclose_via": Rule(0.055, "m2.4", "met2 enclosure of via"),
+    "met2_enclose_via_one": Rule(0.085, "m2.5", "met2 enclosure of via on two adjacent edges"),
+    "met2_area": Rule(0.0676, "m2.6", "met2 area, um2"),
+    "implant_width": Rule(0.38, "nsd.1", "nsdm and psdm width"),
+    "implant_space": Rule(0.38, "nsd.2", "nsdm and psdm spacing"),
+    "implant_enclose_diff": Rule(0.125, "nsd.5a", "nsdm and psdm enclosure of diffusion"),
+    "lvtn_width": Rule(0.38, "lvtn.1a", "lvtn width"),
+    "lvtn_space": Rule(0.38, "lvtn.2", "lvtn spacing"),
+    "lvtn_enclose_gate": Rule(0.18, "lvtn.4b", "lvtn enclosure of gate"),
+    "hvi_width": Rule(0.60, "hvi.1", "hvi width"),
+    "hvi_space": Rule(0.70, "hvi.2a", "hvi spacing"),
+    "hvi_enclose_diff": Rule(0.185, "hvi", "hvi enclosure of thick-oxide diffusion, as Magic writes it"),
+    "hvi_space_nwell": Rule(0.70, "hvi.5", "hvi to low-voltage n-well spacing"),
+    "mv_diff_space_nwell": Rule(0.825, "hvi.5", "thick-oxide diffusion to low-voltage n-well spacing, with nsd.5"),
+    "lvid_enclose_gate": Rule(0.10, "lvid", "native marker enclosure of gate, as Magic writes it"),
+    "mv_gate_length": Rule(0.50, "poly.13", "thick-oxide gate length"),
+}
+
+
+def rule(key):
+    return RULES[key].value
+
+
+def nm(value):
+    """Round a length in um to the manufacturing grid and return it in nm."""
+    grid = round(GRID * 1000)
+    return int(round(value * 1000 / grid)) * grid
+
+
+# DEVICES
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    layers: tuple
+    thick: bool
+    model_file: str = "continuous/models_fet.spice"
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n", (), False),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", ("lvtn",), False),
+    "pfet_01v8": Device("pfet_01v8", "p", (), False),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", ("lvtn",), False),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", ("lvtn", "hvi", "lvid"), True),
+}
+
+
+def device(name):
+    if name not in DEVICES:
+        known = ", ".join(sorted(DEVICES))
+        raise ValueError(f"device {name!r} is not in the sky130 device table ({known})")
+    return DEVICES[name]
+
+
+# MODEL BINS
+@dataclass(frozen=True)
+class Bin:
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, w, l):
+        tol = 1e-4
+        return (self.lmin - tol <= l <= self.lmax + tol
+                and self.wmin - tol <= w <= self.wmax + tol)
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; the sky130 model files can't be read")
+    return Path(root) / os.environ.get("PDK", KIT)
+
+
+@lru_cache(maxsize=None)
+def model_bins(name):
+    """Bins of W per finger and L (um) of a device, read from the kit's model file."""
+    dev = device(name)
+    path = kit_root() / "libs.tech" / "combined" / dev.model_file
+    if not path.is_file():
+        raise RuntimeError(f"model file {path} is missing")
+    text = path.read_text()
+
+    body = re.search(rf"^\.subckt\s+{dev.model}\s+d g s b\b.*?^\.ends", text, re.M | re.S)
+    if not body:
+        raise RuntimeError(f"{dev.model} is not defined in {path}")
+    models = set(re.findall(r"^M\S+\s+d\s+g\s+s\s+b\s+(\S+)", body.group(0), re.M))
+    if len(models) != 1:
+        raise RuntimeError(f"{dev.model}: expected one model name, found {sorted(models)}")
+    model = models.pop()
+
+    bins = []
+    pattern = rf"^\.model\s+{re.escape(model)}\.\d+\s+[np]mos\b(.*?)(?=^\.model|^\.subckt|\Z)"
+    for block in re.finditer(pattern, text, re.M | re.S):
+        values = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            found = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", block.group(1))
+            if not found:
+                raise RuntimeError(f"{model}: a bin has no {key}")
+            values[key] = float(found.group(1)) * 1e6
+        bins.append(Bin(**values))
+    if not bins:
+        raise RuntimeError(f"{model}: no model bins found in {path}")
+    return tuple(bins)
+
+
+def check_size(name, w, l):
+    """Raise ValueError naming the limit when W per finger or L (um) has no model bin."""
+    bins = model_bins(name)
+    lmin = min(b.lmin for b in bins)
+    lmax = max(b.lmax for b in bins)
+    wmin = min(b.wmin for b in bins)
+    wmax = max(b.wmax for b in bins)
+    if not (w > 0 and l > 0):
+        raise ValueError(f"{name}: W = {w} um and L = {l} um must both be positive")
+    if any(b.holds(w, l) for b in bins):
+        return
+    if l < lmin - 1e-4:
+        raise ValueError(f"{name}: L = {l:.3f} um is below the shortest model bin, L min {lmin:.3f} um")
+    if l > lmax + 1e-4:
+        raise ValueError(f"{name}: L = {l:.3f} um is above the longest model bin, L max {lmax:.3f} um")
+    if w < wmin - 1e-4:
+        raise ValueError(f"{name}: W per finger = {w:.3f} um is below the narrowest model bin, W min {wmin:.3f} um")
+    if w > wmax + 1e-4:
+        raise ValueError(f"{name}: W per finger = {w:.3f} um is above the widest model bin, W max {wmax:.3f} um")
+    raise ValueError(f"{name}: no model bin holds W per finger = {w:.3f} um with L = {l:.3f} um")

@@ -1,0 +1,5 @@
+from cabix.primitive.diffpair import DiffPair
+from cabix.primitive.guardring import GuardRing
+from cabix.primitive.mirror import Mirror
+
+__all__ = ["DiffPair", "GuardRing", "Mirror"]

@@ -1,0 +1,119 @@
+from cabix.cell import Cell, Transistor
+from cabix.device.via import cut_positions, via1
+from cabix.pdk.sky130 import nm, rule
+from cabix.primitive.row import track_pitch
+
+KINDS = ("ptap", "nwell")
+
+
+def ring_boxes(x1, y1, x2, y2, width):
+    """Four abutting boxes that close a ring of one width inside (x1, y1, x2, y2)."""
+    return [
+        (x1, y1, x2, y1 + width),
+        (x1, y2 - width, x2, y2),
+        (x1, y1 + width, x1 + width, y2 - width),
+        (x2 - width, y1 + width, x2, y2 - width),
+    ]
+
+
+def GuardRing(inner, kind="ptap", name=None):
+    """A closed ring of tap around a cell, tied to the cell's body where the ring is its body."""
+    if kind not in KINDS:
+        raise ValueError(f"GuardRing: kind {kind!r} is not one of {', '.join(KINDS)}; "
+                         "deep_nwell is not built yet")
+    polarity = inner.polarity
+    if polarity not in ("n", "p"):
+        raise ValueError(f"GuardRing: cell {inner.name} has no device row to ring")
+
+    ties_body = (kind == "ptap") == (polarity == "n")
+    net = inner.body if ties_body else ("SUB" if kind == "ptap" else "NW")
+    if not ties_body and not inner.row.taps:
+        raise ValueError(f"GuardRing: a {kind} ring does not tie the body of {inner.name}; "
+                         "ask for row taps")
+
+    cell = Cell(name or f"{inner.name}_{kind}")
+    for port in inner.ports:
+        cell.add_port(port.name)
+    if net not in [p.name for p in inner.ports]:
+        cell.add_port(net)
+    cell.place(inner)
+    for t in inner.devices:
+        cell.devices.append(Transistor(**vars(t)))
+
+    # RING OUTLINE
+    licon = nm(rule("licon_size"))
+    enclose = nm(rule("diff_enclose_licon_one"))
+    width = licon + 2 * enclose
+    box = inner.bbox()
+    clearance = 1000 if kind == "nwell" and polarity == "n" else 400
+    x1, y1 = box.left - clearance - width, box.bottom - clearance - width
+    x2, y2 = box.right + clearance + width, box.top + clearance + width
+
+    # TAP, CONTACTS AND METAL
+    for b in ring_boxes(x1, y1, x2, y2, width):
+        cell.box("tap", *b)
+    li_in = enclose
+    for b in ring_boxes(x1 + li_in, y1 + li_in, x2 - li_in, y2 - li_in, licon):
+        cell.box("li", *b)
+    m1 = nm(rule("met1_enclose_mcon"))
+    for b in ring_boxes(x1 + li_in - m1, y1 + li_in - m1, x2 - li_in + m1, y2 - li_in + m1, licon + 2 * m1):
+        cell.box("met1", *b)
+    _cuts_along_ring(cell, "licon", x1 + enclose, y1 + enclose, x2 - enclose, y2 - enclose,
+                     licon, nm(rule("licon_space")))
+    _cuts_along_ring(cell, "mcon", x1 + enclose, y1 + enclose, x2 - enclose, y2 - enclose,
+                     nm(rule("mcon_size")), nm(rule("mcon_space")))
+
+    # IMPLANT AND WELL
+    implant = nm(rule("implant_enclose_diff"))
+    layer = "psdm" if kind == "ptap" else "nsdm"
+    for b in ring_boxes(x1 - implant, y1 - implant, x2 + implant, y2 + implant, width + 2 * implant):
+        cell.box(layer, *b)
+    if kind == "nwell":
+        grow = max(nm(rule("nwell_enclose_ntap")), (nm(rule("nwell_width")) - width + 1) // 2)
+        grow = -(-grow // 5) * 5
+        if polarity == "p":
+            cell.box("nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        else:
+            for b in ring_boxes(x1 - grow, y1 - grow, x2 + grow, y2 + grow, width + 2 * grow):
+                cell.box("nwell", *b)
+        outer = grow
+    else:
+        outer = implant
+
+    # PORTS THROUGH THE RING
+    height, _ = track_pitch()
+    left = x1 - outer - 400
+    pinned = set()
+    for (side, port), y in inner.tracks.items():
+        start = inner.track_left
+        cell.box("met2", left, y - height // 2, start, y + height // 2)
+        if port == net:
+            via1(cell, x1 + width // 2, y)
+        if port in pinned:
+            continue
+        pinned.add(port)
+        cell.pin(port, "met2", left, y - height // 2, left + 400, y + height // 2)
+    if net not in pinned:
+        middle = (x1 + x2) // 2
+        cell.pin(net, "met1", middle - 200, y1 + li_in - m1, middle + 200, y1 + li_in + licon + m1)
+
+    cell.polarity = polarity
+    cell.thick = inner.thick
+    cell.row = inner.row
+    cell.body = inner.body
+    cell.ring = kind
+    cell.ring_box = (x1, y1, x2, y2)
+    return cell
+
+
+def _cuts_along_ring(cell, layer, x1, y1, x2, y2, size, space):
+    """Cuts along a ring whose contact band is one cut wide inside (x1, y1, x2, y2).
+
+    Corners stay uncut, so every cut has metal beyond it along the ring.
+    """
+    for x in cut_positions(x1 + size + space, x2 - size - space, size, space):
+        cell.box(layer, x, y1, x + size, y1 + size)
+        cell.box(layer, x, y2 - size, x + size, y2)
+    for y in cut_positions(y1 + 200, y2 - 200, size, space):
+        cell.box(layer, x1, y, x1 + size, y + size)
+        cell.box(layer, x2 - size, y, x2, y + size)

@@ -1,0 +1,44 @@
+from math import gcd
+
+from cabix.primitive.row import build_row, default_ring
+
+PATTERNS = ("common_centroid", "interdigitated")
+
+
+def mirror_pattern(ratio, pattern):
+    """Finger letters for an input:output ratio; A is the diode, B the output."""
+    if pattern not in PATTERNS:
+        raise ValueError(f"Mirror: pattern {pattern!r} is not one of {', '.join(PATTERNS)}")
+    if len(ratio) != 2 or not all(isinstance(r, int) for r in ratio):
+        raise ValueError(f"Mirror: ratio {ratio!r} must be two whole numbers, input and output")
+    a, b = ratio
+    if a < 1 or b < 1:
+        raise ValueError(f"Mirror: ratio {a}:{b} needs at least one finger on each side")
+    common = gcd(a, b)
+    a, b = a // common, b // common
+
+    if pattern == "interdigitated":
+        letters = []
+        for index in range(a + b):
+            behind_a = (index + 1) * a / (a + b) - letters.count("A")
+            letters.append("A" if behind_a >= 0.5 else "B")
+        return "".join(letters)
+
+    # A palindrome holds a common centroid; one with both counts odd needs the ratio doubled.
+    if a % 2 and b % 2:
+        a, b = 2 * a, 2 * b
+    middle = "A" * (a % 2) + "B" * (b % 2)
+    half = "A" * (a // 2) + "B" * (b // 2)
+    return half + middle + half[::-1]
+
+
+def Mirror(dev, w, l, ratio, pattern="common_centroid", dummies=0, taps=True, ring=None, name=None):
+    """Current mirror in one finger row; the diode A sets the gate of the output B."""
+    letters = mirror_pattern(tuple(ratio), pattern)
+    ring = ring or default_ring(dev)
+    name = name or f"mirror_{dev}_{ratio[0]}to{ratio[1]}"
+    return build_row(
+        name, "Mirror", dev, w, l, letters,
+        source="S", drains={"A": "IN", "B": "OUT"}, gates={"A": "IN", "B": "IN"}, body="B",
+        dummies=dummies, taps=taps, ring=ring, ports=["IN", "OUT", "S", "B"], style=pattern,
+    )
