@@ -152,6 +152,13 @@ def test_port_without_metal_fails_on_write(tmp_path):
         DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", taps=False).write(tmp_path)
 
 
+def test_row_taps_reach_every_diffusion():
+    DiffPair("nfet_01v8", 14.73, 0.15, 1, "AB")
+    with pytest.raises(ValueError, match=r"more than 15\.0 um from its taps \(LU\.2\)"):
+        DiffPair("nfet_01v8", 14.74, 0.15, 1, "AB")
+    GuardRing(DiffPair("nfet_01v8", 40.0, 0.15, 1, "AB", taps=False), "ptap")
+
+
 # BAD INPUTS
 @pytest.mark.parametrize("call, message", [
     (lambda: DiffPair("nokit", 1.0, 0.15, 1, "AB"), "'nokit' is not in the sky130 device table"),

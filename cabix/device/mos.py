@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from itertools import groupby
 
 from cabix.device.tap import tap
-from cabix.device.via import cut_positions, li_length, mcons, snap
+from cabix.device.via import cut_positions, li_length, licons, mcons, snap
 from cabix.pdk import sky130
 from cabix.pdk.sky130 import nm, rule
 
@@ -152,6 +152,8 @@ class MosRow:
 
         # GATES AND GATE CONTACTS
         endcap = nm(rule("poly_extend_gate"))
+
+        # 0.29 um clears licon.9 and keeps the gate li pads 0.17 um from the source and drain li
         contact = w + 290
         half_pad = max(l // 2, pad // 2)
         li_pad = li_length(licon)
@@ -186,31 +188,44 @@ class MosRow:
             column_stubs.append(Stub(xc, net, max(c[3] for c in cuts) + m1_one, min(c[1] for c in cuts) - m1_one))
 
         # TAPS
+        # End taps and a strip under the row form a U, so no diffusion lies more than W + gap from a tap
         tap_width = licon + 2 * enclose
-        tap_height = max(w, licon + 2 * nm(rule("tap_enclose_licon_one")))
-        tap_y = (w - tap_height) // 2
         tap_gap = nm(rule("mv_ndiff_space_ptap" if self.dev.thick else "diff_space"))
+        reach = nm(rule("latchup_tap_distance"))
         taps = []
+        bottom, top = 0, w
         if self.taps:
+            if w + tap_gap > reach:
+                raise ValueError(f"{self.dev.name}: W = {w / 1000} um puts the far edge of the row more than "
+                                 f"{reach / 1000} um from its taps ({sky130.RULES['latchup_tap_distance'].name}); "
+                                 "wrap the row in a GuardRing instead")
+            bottom = -tap_gap - tap_width
+            top = max(w, bottom + licon + 2 * nm(rule("tap_enclose_licon_one")))
             for x1 in (-tap_gap - tap_width, right + tap_gap):
-                box = tap(cell, x1, tap_y, x1 + tap_width, tap_y + tap_height)
+                box = tap(cell, x1, bottom, x1 + tap_width, top)
                 taps.append(Stub(x1 + tap_width // 2, None, box[3]))
+            cell.box("tap", -tap_gap, bottom, right + tap_gap, -tap_gap)
+            licons(cell, -tap_gap + licon - enclose, bottom + enclose,
+                   right + tap_gap - licon + enclose, -tap_gap - enclose)
+            cell.box("li", -tap_gap - enclose, bottom + enclose, right + tap_gap + enclose, -tap_gap - enclose)
 
         # IMPLANTS
         implant = nm(rule("implant_enclose_diff"))
         own, other = ("nsdm", "psdm") if self.dev.polarity == "n" else ("psdm", "nsdm")
         if self.taps:
-            left_edge, right_edge = -tap_gap // 2, right + tap_gap // 2
-            ty1, ty2 = tap_y - implant, tap_y + tap_height + implant
-            cell.box(other, -tap_gap - tap_width - implant, ty1, left_edge, ty2)
-            cell.box(other, right_edge, ty1, right + tap_gap + tap_width + implant, ty2)
+            left_edge, right_edge, low_edge = -tap_gap // 2, right + tap_gap // 2, -tap_gap // 2
+            outer_left = -tap_gap - tap_width - implant
+            outer_right = right + tap_gap + tap_width + implant
+            cell.box(other, outer_left, bottom - implant, left_edge, top + implant)
+            cell.box(other, right_edge, bottom - implant, outer_right, top + implant)
+            cell.box(other, left_edge, bottom - implant, right_edge, low_edge)
         else:
-            left_edge, right_edge = -implant, right + implant
-        cell.box(own, left_edge, -implant, right_edge, w + implant)
+            left_edge, right_edge, low_edge = -implant, right + implant, -implant
+        cell.box(own, left_edge, low_edge, right_edge, w + implant)
 
         # WELLS AND MARKERS
         outer = tap_gap + tap_width if self.taps else 0
-        active = (-outer, min(0, tap_y), right + outer, max(w, tap_y + tap_height))
+        active = (-outer, bottom, right + outer, top)
         if self.dev.polarity == "p":
             well = nm(rule("nwell_enclose_pdiff"))
             y1, y2 = active[1] - well, active[3] + well
@@ -235,6 +250,6 @@ class MosRow:
             taps=taps,
             fingers=fingers,
             right=right,
-            bottom=min(0, tap_y),
+            bottom=bottom,
             top=contact + licon + pad_over,
         )

@@ -106,6 +106,7 @@ RULES = {
     "mv_diff_space_nwell": Rule(0.825, "hvi.5", "thick-oxide diffusion to low-voltage n-well spacing, with nsd.5"),
     "lvid_enclose_gate": Rule(0.10, "lvid", "native marker enclosure of gate, as Magic writes it"),
     "mv_gate_length": Rule(0.50, "poly.13", "thick-oxide gate length"),
+    "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion to the nearest tap of its well or substrate"),
 }
 
 

@@ -37,6 +37,7 @@ def GuardRing(inner, kind="ptap", name=None):
     if net not in [p.name for p in inner.ports]:
         cell.add_port(net)
     cell.place(inner)
+    cell.markers = list(inner.markers)
     for t in inner.devices:
         cell.devices.append(Transistor(**vars(t)))
 

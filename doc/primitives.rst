@@ -1,0 +1,145 @@
+Primitives
+==========
+
+Each primitive call returns a cell that writes one GDS, one SPICE subcircuit
+with its ports in order and one xschem symbol. We draw every shape with
+klayout.db from the rule table in ``cabix/pdk/sky130.py``. No kit macro or
+PCell is used.
+
+Design
+------
+
+A primitive is one finger row of one device.
+
+- Each letter of the pattern is one finger. Neighbouring fingers share their
+  diffusion where the nets allow it. Fingers of different letters can share
+  only the source, so the row is cut into diffusion islands wherever a run of
+  fingers would end on a drain next to another letter.
+- A pattern that reads the same both ways is cut at mirrored places, so the
+  gate positions stay symmetric about the centre.
+- Dummies stand on islands of their own at both row ends. Gate, source and
+  drain of every dummy are on the body, so LVS drops them as shorted devices.
+- Row taps (``taps=True``) tie the body. They form a U of tap diffusion, one
+  tap at each row end and a strip under the row, so no diffusion lies more
+  than W plus 0.27 um from a tap (0.37 um for the native device). A finger
+  wider than about 14.7 um would break the 15 um latch-up distance, so such
+  a row is refused with taps and goes into a GuardRing instead. Inside a
+  GuardRing that is the body contact, the row can go without taps.
+- Gate nets run on met2 tracks above the row, source and drain nets on met2
+  tracks below it. A net on both sides, such as the diode of a mirror, is
+  joined by a met1 strap at the left end. Each track carries its port label
+  on met2 at its left end.
+- Every row carries a text label on layer 200/0 that names the primitive, the
+  finger pattern read left to right with dummies as D, and the guard ring the
+  row requires, for example ``cabix DiffPair pattern=DDABBADD ring=ptap``.
+
+Sizes are checked before anything is drawn. The model bins of W per finger
+and L come from the kit's model file, so a size that ngspice would refuse
+fails at once and names the limit. L must lie on the 10 nm grid so that each
+gate has its centre on the 5 nm grid.
+
+The native ``nfet_03v3_nvt`` carries hvi, lvtn and the native marker (81/60)
+over its row, which Magic needs to extract it under its own name. Its taps
+stand 0.37 um from the diffusion, as the thick-oxide rule asks.
+
+DiffPair
+--------
+
+``DiffPair(dev, w, l, nf, pattern, dummies=0, taps=True, ring=None)``
+
+W and L are in um, nf is the number of fingers per side and the pattern
+holds nf letters A and nf letters B. The default ring is ptap for an NMOS
+pair and nwell for a PMOS pair, and ``ring="none"`` asks for none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - DA
+     - drain of side A
+   * - DB
+     - drain of side B
+   * - GA
+     - gate of side A
+   * - GB
+     - gate of side B
+   * - S
+     - common source
+   * - B
+     - body
+
+Mirror
+------
+
+``Mirror(dev, w, l, ratio, pattern="common_centroid", dummies=0, taps=True, ring=None)``
+
+The ratio is input to output in fingers. ``common_centroid`` builds a
+palindrome, and where both counts are odd it doubles them first, so (1, 1)
+is drawn ABBA and (1, 4) is drawn BBABB. ``interdigitated`` spreads the two
+letters evenly and keeps no common centroid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IN
+     - diode-connected input, drain and gate of A and gate of B
+   * - OUT
+     - drain of the output B
+   * - S
+     - common source
+   * - B
+     - body
+
+GuardRing
+---------
+
+``GuardRing(cell, kind="ptap" | "nwell")``
+
+A closed ring of tap diffusion with licons, li1, mcons and met1 around a
+primitive. Every met2 track of the cell runs through the ring to a pin
+outside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Around NMOS
+     - Around PMOS
+   * - ptap
+     - the ring is the body and ties to B
+     - the ring is the substrate, a new port SUB, and the row needs its taps
+   * - nwell
+     - a separate n-well ring on a new port NW, and the row needs its taps
+     - the n-well fills the ring, which is the body and ties to B
+
+``deep_nwell`` is not built yet.
+
+Gallery
+-------
+
+``signoff/primitives.toml`` lists the gallery of ``cabix/gallery.py``. It
+spans the five devices, L at the ends of the model bins, odd and even finger
+counts, ABBA and ABAB patterns, zero to two dummies per end, ratios 1:1, 1:2
+and 1:4 and both ring kinds. DRC (the kit's KLayout deck and Magic's full
+rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
+
+The gallery's own row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
+(``nfet_01v8_lvt``, W 2 um, L 1 um). The bench ``benches/mirror_ratio.sp``
+forces OUT to the diode's voltage and reads output over input current with
+20 uA in. The row asks for 3.92 to 4.08.
+
+The fault ``tests/faults/mirror_short_output.patch`` drops one output finger
+from the common-centroid mirror in layout and schematic alike. LVS still
+matches, and the ratio row must fail.
+
+Limits of what is checked
+-------------------------
+
+- Magic's extraction gives no diffusion length to the models, so the ratio
+  row sees no stress effect of the island cuts. It measures the wiring and
+  the geometry of the fingers only.
+- The primitives are not simulated with mismatch.
+- Antenna rules are not run.
