@@ -126,10 +126,143 @@ counts, ABBA and ABAB patterns, zero to two dummies per end, ratios 1:1, 1:2
 and 1:4 and both ring kinds. DRC (the kit's KLayout deck and Magic's full
 rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
 
+.. list-table:: Gallery cells, areas from ``signoff run signoff/primitives.toml`` in the CI run on commit b120c71
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W x L (um)
+     - Pattern
+     - Dummies
+     - Ring
+     - Area (um2)
+   * - dp_nlvt_abba_d2_ptap
+     - nfet_01v8_lvt
+     - 2 x 0.35
+     - ABBA
+     - 2
+     - ptap
+     - 65.1
+   * - dp_plvt_ababab_nwell
+     - pfet_01v8_lvt
+     - 2 x 0.35
+     - ABABAB
+     - 0
+     - nwell
+     - 57.6
+   * - dp_n_abab_d1_lmin
+     - nfet_01v8
+     - 1 x 0.15
+     - ABAB
+     - 1
+     - row taps
+     - 32.5
+   * - dp_p_aabbbbaa_d1
+     - pfet_01v8
+     - 1 x 0.15
+     - AABBBBAA
+     - 1
+     - row taps
+     - 39.4
+   * - dp_nvt_abba_d1_lmin
+     - nfet_03v3_nvt
+     - 5 x 0.5
+     - ABBA
+     - 1
+     - ptap
+     - 90.1
+   * - dp_nvt_ab_lmax
+     - nfet_03v3_nvt
+     - 2 x 0.9
+     - AB
+     - 0
+     - row taps
+     - 29.0
+   * - dp_nlvt_aba_bab_nwell
+     - nfet_01v8_lvt
+     - 1 x 0.5
+     - ABABAB
+     - 1
+     - row taps and nwell
+     - 114.6
+   * - dp_plvt_abba_ptap
+     - pfet_01v8_lvt
+     - 1.5 x 1
+     - ABBA
+     - 1
+     - row taps and ptap
+     - 92.0
+   * - mir_nlvt_1to1_cc_d1
+     - nfet_01v8_lvt
+     - 1 x 0.5
+     - 1:1 common centroid
+     - 1
+     - row taps
+     - 39.1
+   * - mir_nlvt_1to2_id
+     - nfet_01v8_lvt
+     - 1 x 0.5
+     - 1:2 interdigitated
+     - 0
+     - row taps
+     - 28.6
+   * - mir_nlvt_1to4_cc_d1
+     - nfet_01v8_lvt
+     - 2 x 1
+     - 1:4 common centroid
+     - 1
+     - row taps
+     - 77.5
+   * - mir_plvt_1to4_id_nwell
+     - pfet_01v8_lvt
+     - 2 x 0.35
+     - 1:4 interdigitated
+     - 0
+     - nwell
+     - 54.2
+   * - mir_n_1to2_cc_ptap
+     - nfet_01v8
+     - 1 x 0.15
+     - 1:2 common centroid
+     - 1
+     - ptap
+     - 45.6
+   * - mir_p_1to1_id_d2
+     - pfet_01v8
+     - 0.42 x 0.15
+     - 1:1 interdigitated
+     - 2
+     - row taps
+     - 26.4
+   * - mir_nvt_1to2_cc
+     - nfet_03v3_nvt
+     - 4 x 0.6
+     - 1:2 common centroid
+     - 1
+     - row taps
+     - 74.9
+
 The gallery's own row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
 (``nfet_01v8_lvt``, W 2 um, L 1 um). The bench ``benches/mirror_ratio.sp``
 forces OUT to the diode's voltage and reads output over input current with
 20 uA in. The row asks for 3.92 to 4.08.
+
+.. list-table:: Mirror ratio from ``signoff run signoff/primitives.toml --only spec`` on commit b120c71
+   :header-rows: 1
+
+   * - Corner
+     - Ratio
+   * - tt
+     - 4.0000
+   * - ss_cold
+     - 4.0000
+   * - ff_hot
+     - 4.0000
+
+The extracted fingers are equal and the wires carry no resistance in this
+extraction (parasitics "c"), so the ratio is four to the fifth digit. The row
+guards against a wrong finger count or a broken diode connection, not
+against mismatch.
 
 The fault ``tests/faults/mirror_short_output.patch`` drops one output finger
 from the common-centroid mirror in layout and schematic alike. LVS still
