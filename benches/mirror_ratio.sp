@@ -10,7 +10,7 @@ Xdut in out 0 0 mir_nlvt_1to4_cc_d1
 
 .control
 op
-let ratio = i(vsense) / 20u
+let ratio = i(vsense) / @iref[dc]
 print ratio
 .endc
 .end

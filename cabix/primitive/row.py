@@ -1,5 +1,5 @@
 from cabix.cell import Cell, Transistor
-from cabix.device.mos import DUMMY, MosRow, plan_islands
+from cabix.device.mos import MosRow, plan_islands
 from cabix.device.via import via1
 from cabix.pdk import sky130
 from cabix.pdk.sky130 import nm, rule
@@ -122,11 +122,6 @@ def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
     cell.thick = sky130.device(dev).thick
     cell.ring = ring
     return cell
-
-
-def fingers_of(cell):
-    """Finger roles left to right, dummies as 'D'."""
-    return "".join("D" if f.role == DUMMY else f.role for f in cell.row.fingers)
 
 
 def _body_groups(columns, body):
