@@ -210,21 +210,19 @@ class MosRow:
             cell.box("li", -tap_gap - enclose, bottom + enclose, right + tap_gap + enclose, -tap_gap - enclose)
 
         # IMPLANTS
+        outer = tap_gap + tap_width if self.taps else 0
         implant = nm(rule("implant_enclose_diff"))
         own, other = ("nsdm", "psdm") if self.dev.polarity == "n" else ("psdm", "nsdm")
         if self.taps:
             left_edge, right_edge, low_edge = -tap_gap // 2, right + tap_gap // 2, -tap_gap // 2
-            outer_left = -tap_gap - tap_width - implant
-            outer_right = right + tap_gap + tap_width + implant
-            cell.box(other, outer_left, bottom - implant, left_edge, top + implant)
-            cell.box(other, right_edge, bottom - implant, outer_right, top + implant)
+            cell.box(other, -outer - implant, bottom - implant, left_edge, top + implant)
+            cell.box(other, right_edge, bottom - implant, right + outer + implant, top + implant)
             cell.box(other, left_edge, bottom - implant, right_edge, low_edge)
         else:
             left_edge, right_edge, low_edge = -implant, right + implant, -implant
         cell.box(own, left_edge, low_edge, right_edge, w + implant)
 
         # WELLS AND MARKERS
-        outer = tap_gap + tap_width if self.taps else 0
         active = (-outer, bottom, right + outer, top)
         if self.dev.polarity == "p":
             well = nm(rule("nwell_enclose_pdiff"))
