@@ -5,9 +5,15 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := primitives rx_tile
 
-.PHONY: all env gallery test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all env gallery test pytest check signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: gallery
+
+# Each step's time goes to build/steps.txt, which CI prints
+define timed
+@mkdir -p build; start=$$SECONDS; status=0; $(2) || status=$$?; \
+printf 'step %-20s %5d s  exit %d\n' $(1) $$((SECONDS - start)) $$status | tee -a build/steps.txt; exit $$status
+endef
 
 # ENVIRONMENT
 env: $(BIN)/cabix
@@ -19,21 +25,20 @@ $(BIN)/cabix: pyproject.toml
 
 # LAYOUTS
 gallery: env
-	$(BIN)/cabix gallery --out build/gallery
+	$(call timed,gallery,$(BIN)/cabix gallery --out build/gallery >/dev/null)
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest: gallery
-	$(BIN)/python -m pytest -q
+	$(call timed,pytest,$(BIN)/python -m pytest -q)
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 signoff-primitives: gallery
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
-	@mkdir -p build
-	signoff run signoff/$*.toml | tee build/signoff-$*.txt
+	$(call timed,signoff-$*,signoff run signoff/$*.toml | tee build/signoff-$*.txt)
 
 clean:
 	rm -rf build

@@ -22,6 +22,20 @@ class Transistor:
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
                 f"W={self.w:g} L={self.l:g} m={self.m}")
 
+    # Schematic view: the kit's xschem symbol, its pins and its attributes
+    @property
+    def symbol(self):
+        return f"sky130_fd_pr/{self.model.removeprefix('sky130_fd_pr__')}.sym"
+
+    @property
+    def pins(self):
+        return {"D": self.drain, "G": self.gate, "S": self.source, "B": self.body}
+
+    @property
+    def props(self):
+        return {"W": f"{self.w:g}", "L": f"{self.l:g}", "nf": "1", "mult": str(self.m),
+                "model": self.model.removeprefix("sky130_fd_pr__")}
+
 
 @dataclass
 class Port:

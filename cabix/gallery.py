@@ -4,18 +4,18 @@ from cabix.primitive import DiffPair, GuardRing, Mirror
 # Each entry spans part of the primitives' parameters; signoff/primitives.toml lists the same names.
 GALLERY = {
     "dp_nlvt_abba_d2_ptap": lambda: GuardRing(
-        DiffPair("nfet_01v8_lvt", 2.0, 0.35, 2, "ABBA", dummies=2, taps=False), "ptap"),
+        DiffPair("nfet_01v8_lvt", 2.0, 0.35, 4, "ABBA", dummies=2, taps=False), "ptap"),
     "dp_plvt_ababab_nwell": lambda: GuardRing(
-        DiffPair("pfet_01v8_lvt", 2.0, 0.35, 3, "ABABAB", taps=False), "nwell"),
-    "dp_n_abab_d1_lmin": lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2, "ABAB", dummies=1),
-    "dp_p_aabbbbaa_d1": lambda: DiffPair("pfet_01v8", 1.0, 0.15, 4, "AABBBBAA", dummies=1),
+        DiffPair("pfet_01v8_lvt", 2.0, 0.35, 6, "ABABAB", taps=False), "nwell"),
+    "dp_n_abab_d1_lmin": lambda: DiffPair("nfet_01v8", 1.0, 0.15, 4, "ABAB", dummies=1),
+    "dp_p_aabbbbaa_d1": lambda: DiffPair("pfet_01v8", 1.0, 0.15, 8, "AABBBBAA", dummies=1),
     "dp_nvt_abba_d1_lmin": lambda: GuardRing(
-        DiffPair("nfet_03v3_nvt", 5.0, 0.5, 2, "ABBA", dummies=1, taps=False), "ptap"),
-    "dp_nvt_ab_lmax": lambda: DiffPair("nfet_03v3_nvt", 2.0, 0.9, 1, "AB"),
+        DiffPair("nfet_03v3_nvt", 5.0, 0.5, 4, "ABBA", dummies=1, taps=False), "ptap"),
+    "dp_nvt_ab_lmax": lambda: DiffPair("nfet_03v3_nvt", 2.0, 0.9, 2, "AB"),
     "dp_nlvt_aba_bab_nwell": lambda: GuardRing(
-        DiffPair("nfet_01v8_lvt", 1.0, 0.5, 3, "ABABAB", dummies=1, ring="nwell"), "nwell"),
+        DiffPair("nfet_01v8_lvt", 1.0, 0.5, 6, "ABABAB", dummies=1, ring="nwell"), "nwell"),
     "dp_plvt_abba_ptap": lambda: GuardRing(
-        DiffPair("pfet_01v8_lvt", 1.5, 1.0, 2, "ABBA", dummies=1, ring="ptap"), "ptap"),
+        DiffPair("pfet_01v8_lvt", 1.5, 1.0, 4, "ABBA", dummies=1, ring="ptap"), "ptap"),
     "mir_nlvt_1to1_cc_d1": lambda: Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 1), "common_centroid", dummies=1),
     "mir_nlvt_1to2_id": lambda: Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 2), "interdigitated"),
     "mir_nlvt_1to4_cc_d1": lambda: Mirror("nfet_01v8_lvt", 2.0, 1.0, (1, 4), "common_centroid", dummies=1),
@@ -25,6 +25,12 @@ GALLERY = {
         Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "common_centroid", dummies=1, taps=False), "ptap"),
     "mir_p_1to1_id_d2": lambda: Mirror("pfet_01v8", 0.42, 0.15, (1, 1), "interdigitated", dummies=2),
     "mir_nvt_1to2_cc": lambda: Mirror("nfet_03v3_nvt", 4.0, 0.6, (1, 2), "common_centroid", dummies=1),
+
+    # The specification's calls exactly as typed
+    "spec_diffpair": lambda: DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
+    "spec_mirror": lambda: Mirror(ratio=(1,4), pattern='common_centroid'),
+    "spec_ring_ptap": lambda: GuardRing(kind='ptap'),
+    "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
 }
 
 

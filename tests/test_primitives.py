@@ -24,31 +24,31 @@ def written(cell, tmp_path):
 # PATTERN ORDER
 @pytest.mark.parametrize("pattern", ["ABBA", "ABAB", "AABBBBAA", "ABABAB"])
 def test_pattern_order_reads_back_from_gds(tmp_path, pattern):
-    nf = len(pattern) // 2
+    nf = len(pattern)
     cell = DiffPair("nfet_01v8_lvt", 1.0, 0.35, nf, pattern, dummies=1)
     fingers = read(written(cell, tmp_path))
     assert roles(fingers, {"GA": "A", "GB": "B"}) == "D" + pattern + "D"
 
 
 def test_drains_and_source_follow_the_letters(tmp_path):
-    fingers = read(written(DiffPair("pfet_01v8_lvt", 2.0, 0.35, 2, "ABBA"), tmp_path))
+    fingers = read(written(DiffPair("pfet_01v8_lvt", 2.0, 0.35, 4, "ABBA"), tmp_path))
     for finger in fingers:
         side = {"GA": "DA", "GB": "DB"}[finger.gate]
         assert {finger.source, finger.drain} == {side, "S"}
 
 
 def test_finger_counts_and_sizes_odd_and_even(tmp_path):
-    for nf, pattern in ((3, "ABABAB"), (4, "ABBAABBA")):
+    for nf, pattern in ((6, "ABABAB"), (8, "ABBAABBA")):
         cell = DiffPair("nfet_01v8", 0.84, 0.15, nf, pattern, dummies=2, name=f"dp{nf}")
         fingers = read(written(cell, tmp_path))
         named = roles(fingers, {"GA": "A", "GB": "B"})
-        assert named.count("A") == named.count("B") == nf
+        assert named.count("A") == named.count("B") == nf // 2
         assert named.count("D") == 4
         assert all(f.w == pytest.approx(0.84) and f.l == pytest.approx(0.15) for f in fingers)
 
 
 def test_dummies_are_shorted_to_the_body(tmp_path):
-    fingers = read(written(DiffPair("nfet_03v3_nvt", 2.0, 0.5, 2, "ABBA", dummies=2), tmp_path))
+    fingers = read(written(DiffPair("nfet_03v3_nvt", 2.0, 0.5, 4, "ABBA", dummies=2), tmp_path))
     dummies = [f for f in fingers if f.gate not in ("GA", "GB")]
     assert len(dummies) == 4
     assert all(f.terminals == {"B"} for f in dummies)
@@ -56,7 +56,7 @@ def test_dummies_are_shorted_to_the_body(tmp_path):
 
 
 def test_no_dummies_means_none_drawn(tmp_path):
-    fingers = read(written(DiffPair("nfet_01v8", 1.0, 0.15, 2, "ABAB"), tmp_path))
+    fingers = read(written(DiffPair("nfet_01v8", 1.0, 0.15, 4, "ABAB"), tmp_path))
     assert all(f.gate in ("GA", "GB") for f in fingers)
 
 
@@ -91,7 +91,7 @@ def test_interdigitated_mirror_keeps_ratio(tmp_path):
 ])
 def test_ring_is_closed_around_the_cell(tmp_path, dev, kind):
     taps = (kind == "ptap") != dev.startswith("n")
-    cell = GuardRing(DiffPair(dev, 1.0, 0.35, 2, "ABBA", taps=taps, ring=kind), kind)
+    cell = GuardRing(DiffPair(dev, 1.0, 0.35, 4, "ABBA", taps=taps, ring=kind), kind)
     gds = written(cell, tmp_path)
     rings = [p for p in region(gds, "tap").merged().each() if p.holes() == 1]
     assert len(rings) == 1
@@ -102,20 +102,20 @@ def test_ring_is_closed_around_the_cell(tmp_path, dev, kind):
 
 
 def test_ring_ties_the_body_or_adds_its_own_port():
-    assert [p.name for p in GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", taps=False)).ports] == \
+    assert [p.name for p in GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB", taps=False)).ports] == \
         ["DA", "DB", "GA", "GB", "S", "B"]
-    assert [p.name for p in GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB"), "nwell").ports][-1] == "NW"
-    assert [p.name for p in GuardRing(DiffPair("pfet_01v8", 1.0, 0.15, 1, "AB"), "ptap").ports][-1] == "SUB"
+    assert [p.name for p in GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB"), "nwell").ports][-1] == "NW"
+    assert [p.name for p in GuardRing(DiffPair("pfet_01v8", 1.0, 0.15, 2, "AB"), "ptap").ports][-1] == "SUB"
 
 
 def test_ring_without_body_tie_needs_row_taps():
     with pytest.raises(ValueError, match="ask for row taps"):
-        GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", taps=False), "nwell")
+        GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB", taps=False), "nwell")
 
 
 # VIEWS
 def test_spice_ports_and_sizes():
-    cell = DiffPair("pfet_01v8_lvt", 2.0, 0.35, 2, "ABBA", dummies=1, name="dp")
+    cell = DiffPair("pfet_01v8_lvt", 2.0, 0.35, 4, "ABBA", dummies=1, name="dp")
     lines = cell.spice().splitlines()
     assert lines[0] == ".subckt dp DA DB GA GB S B"
     assert lines[1] == "XMA DA GA S B sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=2"
@@ -134,14 +134,14 @@ def test_symbol_pins_in_port_order():
 
 
 def test_marker_names_primitive_pattern_and_ring(tmp_path):
-    gds = written(GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "ABAB", dummies=1, taps=False), "ptap"), tmp_path)
+    gds = written(GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 4, "ABAB", dummies=1, taps=False), "ptap"), tmp_path)
     assert texts(gds, "marker") == ["cabix DiffPair pattern=DABABD ring=ptap"]
     gds = written(Mirror("pfet_01v8", 1.0, 0.15, (1, 4), ring="none"), tmp_path)
     assert texts(gds, "marker") == ["cabix Mirror common_centroid pattern=BBABB ring=none"]
 
 
 def test_every_port_is_labelled_on_metal(tmp_path):
-    for cell in (DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB"), GuardRing(Mirror("nfet_01v8", 1.0, 0.15, (1, 2), taps=False))):
+    for cell in (DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB"), GuardRing(Mirror("nfet_01v8", 1.0, 0.15, (1, 2), taps=False))):
         gds = written(cell, tmp_path)
         labels = set(texts(gds, "met1.pin")) | set(texts(gds, "met2.pin"))
         assert labels == {p.name for p in cell.ports}
@@ -149,33 +149,34 @@ def test_every_port_is_labelled_on_metal(tmp_path):
 
 def test_port_without_metal_fails_on_write(tmp_path):
     with pytest.raises(ValueError, match="port B has no pin on metal"):
-        DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", taps=False).write(tmp_path)
+        DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB", taps=False).write(tmp_path)
 
 
 def test_row_taps_reach_every_diffusion():
-    DiffPair("nfet_01v8", 14.73, 0.15, 1, "AB")
+    DiffPair("nfet_01v8", 14.73, 0.15, 2, "AB")
     with pytest.raises(ValueError, match=r"more than 15\.0 um from its taps \(LU\.2\)"):
-        DiffPair("nfet_01v8", 14.74, 0.15, 1, "AB")
-    GuardRing(DiffPair("nfet_01v8", 40.0, 0.15, 1, "AB", taps=False), "ptap")
+        DiffPair("nfet_01v8", 14.74, 0.15, 2, "AB")
+    GuardRing(DiffPair("nfet_01v8", 40.0, 0.15, 2, "AB", taps=False), "ptap")
 
 
 # BAD INPUTS
 @pytest.mark.parametrize("call, message", [
-    (lambda: DiffPair("nokit", 1.0, 0.15, 1, "AB"), "'nokit' is not in the sky130 device table"),
-    (lambda: DiffPair("pfet_01v8_lvt", 1.0, 0.30, 1, "AB"), r"L = 0\.300 um is below the shortest model bin"),
-    (lambda: DiffPair("nfet_03v3_nvt", 4.0, 1.0, 1, "AB"), r"L = 1\.000 um is above the longest model bin"),
+    (lambda: DiffPair("nokit", 1.0, 0.15, 2, "AB"), "'nokit' is not in the sky130 device table"),
+    (lambda: DiffPair("pfet_01v8_lvt", 1.0, 0.30, 2, "AB"), r"L = 0\.300 um is below the shortest model bin"),
+    (lambda: DiffPair("nfet_03v3_nvt", 4.0, 1.0, 2, "AB"), r"L = 1\.000 um is above the longest model bin"),
     (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2, "ABCA"), "holds C; only A and B are allowed"),
-    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 3, "ABBA"), "has 4 fingers, but nf = 3 per side needs 6"),
-    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2, "AAAB"), "3 A and 1 B fingers"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 6, "ABBA"), "has 4 fingers, but nf = 6"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 4, "AAAB"), "3 A and 1 B fingers"),
     (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 0, ""), "nf must be a whole number"),
-    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", dummies=-1), "dummies must be a whole number"),
-    (lambda: DiffPair("nfet_01v8", 1.0, 0.155, 1, "AB"), "not on the 10 nm grid"),
-    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB", ring="deep"), "ring 'deep' is not one of"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2.0, "AB"), "nf must be a whole number"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB", dummies=-1), "dummies must be a whole number"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.155, 2, "AB"), "not on the 10 nm grid"),
+    (lambda: DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB", ring="deep"), "ring 'deep' is not one of"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (0, 4)), "ratio 0:4 needs at least one finger"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 0)), "ratio 1:0 needs at least one finger"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 2, 4)), "must be two whole numbers"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "spiral"), "pattern 'spiral' is not one of"),
-    (lambda: GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 1, "AB"), "deep_nwell"), "deep_nwell is not built yet"),
+    (lambda: GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB"), "deep_nwell"), "deep_nwell is not built yet"),
 ])
 def test_bad_inputs_name_the_problem(call, message):
     with pytest.raises(ValueError, match=message):
@@ -187,3 +188,30 @@ def test_gallery_matches_the_signoff_configuration():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert config["library"]["cells"] == list(gallery.GALLERY)
     assert len(gallery.GALLERY) >= 12
+
+
+# CALLS OF THE SPECIFICATION
+def test_specification_calls_run_as_typed(tmp_path):
+    cells = [
+        DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
+        Mirror(ratio=(1,4), pattern='common_centroid'),
+        GuardRing(kind='ptap'),
+        GuardRing(kind='nwell'),
+    ]
+    for cell in cells:
+        gds = cell.write(tmp_path)
+        assert gds.is_file() and gds.with_suffix(".spice").is_file() and gds.with_suffix(".sym").is_file()
+
+
+@pytest.mark.parametrize("kind, net", [("ptap", "SUB"), ("nwell", "NW")])
+def test_empty_ring_is_one_net_on_its_port(tmp_path, kind, net):
+    cell = GuardRing(kind=kind)
+    assert [p.name for p in cell.ports] == [net]
+    gds = written(cell, tmp_path)
+    for layer in ("tap", "li", "met1"):
+        pieces = list(region(gds, layer).merged().each())
+        assert len(pieces) == 1 and pieces[0].holes() == 1, layer
+    assert texts(gds, "met1.pin") == [net]
+    label = region(gds, "met1.pin").bbox()
+    assert region(gds, "met1").bbox().contains(label.center())
+    assert not region(gds, "diff") and not region(gds, "poly")

@@ -1,9 +1,14 @@
-from cabix.cell import Cell, Transistor
+import copy
+
+import klayout.db as db
+
+from cabix.cell import Cell
 from cabix.device.via import cut_positions, via1
 from cabix.pdk.sky130 import nm, rule
 from cabix.primitive.row import track_pitch
 
 KINDS = ("ptap", "nwell")
+OWN_NET = {"ptap": "SUB", "nwell": "NW"}
 
 
 def ring_boxes(x1, y1, x2, y2, width):
@@ -16,17 +21,24 @@ def ring_boxes(x1, y1, x2, y2, width):
     ]
 
 
-def GuardRing(inner, kind="ptap", name=None):
-    """A closed ring of tap around a cell, tied to the cell's body where the ring is its body."""
+def GuardRing(around=None, kind="ptap", name=None, opening=(5.0, 5.0)):
+    """A closed ring of tap around a cell, tied to the cell's body where the ring is its body.
+
+    With no cell the ring encloses an empty opening of the given size in um, and
+    its one port is the ring's net.
+    """
     if kind not in KINDS:
         raise ValueError(f"GuardRing: kind {kind!r} is not one of {', '.join(KINDS)}; "
                          "deep_nwell is not built yet")
+    if around is None:
+        return _empty_ring(kind, name, opening)
+    inner = around
     polarity = inner.polarity
     if polarity not in ("n", "p"):
         raise ValueError(f"GuardRing: cell {inner.name} has no device row to ring")
 
     ties_body = (kind == "ptap") == (polarity == "n")
-    net = inner.body if ties_body else ("SUB" if kind == "ptap" else "NW")
+    net = inner.body if ties_body else OWN_NET[kind]
     if not ties_body and not inner.row.taps:
         raise ValueError(f"GuardRing: a {kind} ring does not tie the body of {inner.name}; "
                          "ask for row taps")
@@ -38,15 +50,37 @@ def GuardRing(inner, kind="ptap", name=None):
         cell.add_port(net)
     cell.place(inner)
     cell.markers = list(inner.markers)
-    for t in inner.devices:
-        cell.devices.append(Transistor(**vars(t)))
+    cell.devices = [copy.copy(d) for d in inner.devices]
+    _draw(cell, kind, inner.bbox(), net, inner.tracks, inner.track_left, well_inside=polarity == "p")
 
+    cell.polarity = polarity
+    cell.thick = inner.thick
+    cell.row = inner.row
+    cell.body = inner.body
+    cell.ring = kind
+    return cell
+
+
+def _empty_ring(kind, name, opening):
+    width, height = opening
+    if not (width > 0 and height > 0):
+        raise ValueError(f"GuardRing: opening {opening!r} must be positive in both directions")
+    net = OWN_NET[kind]
+    cell = Cell(name or f"guardring_{kind}")
+    cell.add_port(net)
+    _draw(cell, kind, db.Box(0, 0, nm(width), nm(height)), net, {}, 0, well_inside=False, clearance=0)
+    cell.ring = kind
+    return cell
+
+
+def _draw(cell, kind, box, net, tracks, track_left, well_inside, clearance=None):
+    """Ring, contacts, implant and well around a box, with the cell's tracks led out to pins."""
     # RING OUTLINE
     licon = nm(rule("licon_size"))
     enclose = nm(rule("diff_enclose_licon_one"))
     width = licon + 2 * enclose
-    box = inner.bbox()
-    clearance = 1000 if kind == "nwell" and polarity == "n" else 400
+    if clearance is None:
+        clearance = 1000 if kind == "nwell" and not well_inside else 400
     x1, y1 = box.left - clearance - width, box.bottom - clearance - width
     x2, y2 = box.right + clearance + width, box.top + clearance + width
 
@@ -72,7 +106,7 @@ def GuardRing(inner, kind="ptap", name=None):
     if kind == "nwell":
         grow = max(nm(rule("nwell_enclose_ntap")), (nm(rule("nwell_width")) - width + 1) // 2)
         grow = -(-grow // 5) * 5
-        if polarity == "p":
+        if well_inside:
             cell.box("nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
         else:
             for b in ring_boxes(x1 - grow, y1 - grow, x2 + grow, y2 + grow, width + 2 * grow):
@@ -85,8 +119,8 @@ def GuardRing(inner, kind="ptap", name=None):
     height, _ = track_pitch()
     left = x1 - outer - 400
     pinned = set()
-    for (side, port), y in inner.tracks.items():
-        start = inner.track_left
+    for (side, port), y in tracks.items():
+        start = track_left
         cell.box("met2", left, y - height // 2, start, y + height // 2)
         if port == net:
             via1(cell, x1 + width // 2, y)
@@ -97,14 +131,7 @@ def GuardRing(inner, kind="ptap", name=None):
     if net not in pinned:
         middle = (x1 + x2) // 2
         cell.pin(net, "met1", middle - 200, y1 + li_in - m1, middle + 200, y1 + li_in + licon + m1)
-
-    cell.polarity = polarity
-    cell.thick = inner.thick
-    cell.row = inner.row
-    cell.body = inner.body
-    cell.ring = kind
     cell.ring_box = (x1, y1, x2, y2)
-    return cell
 
 
 def _cuts_along_ring(cell, layer, x1, y1, x2, y2, size, space):

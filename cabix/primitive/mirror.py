@@ -32,7 +32,8 @@ def mirror_pattern(ratio, pattern):
     return half + middle + half[::-1]
 
 
-def Mirror(dev, w, l, ratio, pattern="common_centroid", dummies=0, taps=True, ring=None, name=None):
+def Mirror(dev="nfet_01v8_lvt", w=2.0, l=1.0, ratio=(1, 1), pattern="common_centroid", dummies=0, taps=True,
+           ring=None, name=None):
     """Current mirror in one finger row; the diode A sets the gate of the output B."""
     letters = mirror_pattern(tuple(ratio), pattern)
     ring = ring or default_ring(dev)

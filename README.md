@@ -27,7 +27,7 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 ```python
 from cabix.primitive import DiffPair, GuardRing, Mirror
 
-pair = GuardRing(DiffPair("pfet_01v8_lvt", w=2.0, l=0.35, nf=2, pattern="ABBA", dummies=2, taps=False), "nwell")
+pair = GuardRing(DiffPair("pfet_01v8_lvt", w=2.0, l=0.35, nf=4, pattern="ABBA", dummies=2, taps=False), "nwell")
 pair.write("build/cells")   # pair's GDS, SPICE subcircuit and xschem symbol
 ```
 
