@@ -47,8 +47,11 @@ DiffPair
 
 ``DiffPair(dev, w, l, nf, pattern, dummies=0, taps=True, ring=None)``
 
-W and L are in um, nf is the number of fingers per side and the pattern
-holds nf letters A and nf letters B. The default ring is ptap for an NMOS
+W and L are in um and W is the width of one finger. nf counts the active
+fingers of both sides, so it equals the pattern's length, and the pattern
+holds as many A as B. The specification's call
+``DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2)``
+draws eight fingers, four per side, with two dummies at each end. The default ring is ptap for an NMOS
 pair and nwell for a PMOS pair, and ``ring="none"`` asks for none.
 
 .. list-table::
@@ -72,9 +75,11 @@ pair and nwell for a PMOS pair, and ``ring="none"`` asks for none.
 Mirror
 ------
 
-``Mirror(dev, w, l, ratio, pattern="common_centroid", dummies=0, taps=True, ring=None)``
+``Mirror(dev="nfet_01v8_lvt", w=2.0, l=1.0, ratio=(1, 1), pattern="common_centroid", dummies=0, taps=True, ring=None)``
 
-The ratio is input to output in fingers. ``common_centroid`` builds a
+The defaults are the gallery's signed-off 1:4 mirror device, an LVT NMOS
+finger of W 2 um and L 1 um, so ``Mirror(ratio=(1,4), pattern='common_centroid')``
+draws that mirror. The ratio is input to output in fingers. ``common_centroid`` builds a
 palindrome, and where both counts are odd it doubles them first, so (1, 1)
 is drawn ABBA and (1, 4) is drawn BBABB. ``interdigitated`` spreads the two
 letters evenly and keeps no common centroid.
@@ -96,11 +101,13 @@ letters evenly and keeps no common centroid.
 GuardRing
 ---------
 
-``GuardRing(cell, kind="ptap" | "nwell")``
+``GuardRing(around=None, kind="ptap" | "nwell", opening=(5.0, 5.0))``
 
 A closed ring of tap diffusion with licons, li1, mcons and met1 around a
 primitive. Every met2 track of the cell runs through the ring to a pin
-outside it.
+outside it. With no cell, as in the specification's ``GuardRing(kind='ptap')``,
+the ring encloses an empty opening of 5 um by 5 um and its one port is the
+ring's net, SUB for ptap and NW for nwell.
 
 .. list-table::
    :header-rows: 1
