@@ -163,8 +163,10 @@ Two cases stand for the plan. The severities in this table are our own grading.
        PRBS7 bits with the sent pattern at one fixed latency and true
        polarity. Any bit error sets both ``eye_ui_pct`` and ``swing_pct`` to
        zero.
-     - Not built yet. Pending as ``rx_tile:spec:eye_opening`` and
-       ``rx_tile:spec:eye_swing``, with their ``_mc`` rows.
+     - Measurement unit tests with a waveform that misses one bit and with an
+       inverted waveform, both giving zero, and ``rcv_eye`` at ss_hot. Not
+       built yet. Pending as ``cabix:review:10``, ``rx_tile:spec:eye_opening``
+       and ``rx_tile:spec:eye_swing``, with their ``_mc`` rows.
    * - 2. No bench for LDO stability
      - major
      - The plan asks for 45 degrees of phase margin at every corner in both EN
@@ -174,5 +176,163 @@ Two cases stand for the plan. The severities in this table are our own grading.
      - The ldo bench runs loop gain of the main loop and of the fast gate path
        at all seven corners, with EN low and high, at 0 and 400 uA external
        load, and fails below 45 degrees.
-     - Not built yet. Pending as ``cabix:review:8`` and
+     - The phase-margin rows at all seven corners and a measurement unit test
+       on a two-pole loop whose margin is worked out by hand. Not built yet.
+       Pending as ``cabix:review:8``, ``cabix:review:11`` and
        ``cabix:block:ldo``.
+
+Findings of the feasibility runs and of the revised plan's review
+-----------------------------------------------------------------
+
+Two schematic-level studies ran the receiver and the LDO at all seven corners
+on the kit's models, and a further review re-ran copies of their decks and
+worked cases by hand. Findings 12 to 16 come from the studies, 17 to 21 from
+that review, and 22 and 23 from a second round of the studies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 12. Servo target on the saturation edge
+     - major
+     - Setting VOC1 to VS1 less VDSsat plus 50 mV leaves the RCV-1 pair
+       where its output resistance collapses. Pairs at L 0.5 um held
+       about 1.9 of gain at ff_hot whatever their width or current, and
+       a pair at L 0.35 um sits in triode there.
+     - RCV-1 takes ``pfet_01v8_lvt`` at L 1.0 um with its n-well on
+       VDDRX. The servo stays a fallback whose target keeps 90 mV of
+       margin.
+     - ``rcv_ac`` printing VS1 - VOC1 - VDSsat of the pair at every
+       corner, and ``rcv1_gain`` at ff_hot. Not built yet. Pending as
+       ``cabix:review:12``.
+   * - 13. xhigh_po without its temperature coefficient
+     - major
+     - The kit writes the xhigh_po body as a resistor whose value is an
+       expression, and ngspice drops the model's tc1 and tc2 on it. The
+       load spread from ss_cold to ff_hot then shows as 1.35 where the
+       kit's coefficients give about 2.0.
+     - The receiver rows are also held at the six corners away from 27 C
+       with the kit's coefficients applied to every xhigh_po device of
+       the extracted netlist, as rows of our own at the same limits.
+     - A unit test of the correction against a hand calculation at -40 C
+       and 125 C, and the corrected rows at every temperature corner.
+       Not built yet. Pending as ``cabix:review:13``.
+   * - 14. Narrow load strips and the offset row
+     - major
+     - A 12 kOhm load in 0p35 strips has about 0.6 um2 of body and about
+       6 % sigma, which alone gives 6 to 7 mV of input offset against
+       the 8 mV row.
+     - The loads are 1p41 strips with about 1.4 % sigma, and the offset
+       budget counts the loads through ID/gm.
+     - ``offset_sigma`` over 40 samples and the datasheet's budget by
+       source. Not built yet. Pending as ``cabix:review:14`` and
+       ``rx_tile:spec:offset_sigma``.
+   * - 15. Droop with EN low and the fast gate path
+     - major
+     - From a 10 uA bleed the 0 to 400 uA step droops 105 to 167 mV.
+       From 250 uA the native's weak-inversion VGS step alone gives 51
+       to 54 mV at 125 C, and the small-signal fast path hardly moves
+       it.
+     - The pass device always carries at least 250 uA. A standing load
+       tops up the receiver, and EN low steers the tail currents into a
+       matched dummy. Droop margin comes from the standing current or a
+       capacitively coupled gate push.
+     - Droop at the three 125 C corners in both EN states, with the
+       worst droop and its margin in the datasheet. Not built yet.
+       Pending as ``cabix:review:15`` and ``rx_tile:spec:droop``.
+   * - 16. PSRR at 10 MHz of a plain follower
+     - major
+     - The native's intrinsic gain of about 14 at L 0.5 um rejects VIN
+       by only about 23 dB. The feasibility design reached 18.5 dB at
+       ss_hot, and a longer native loses about 0.3 V of threshold
+       headroom across the L = 0.6 um bin edge.
+     - More rejection at 10 MHz from loop gain, a cascode or a feed-
+       forward, chosen by a study at all seven corners, with native L in
+       0.5 to 0.6 um.
+     - ``psrr_10m`` at every corner and 40 samples, at 250 and 650 uA.
+       Not built yet. Pending as ``cabix:review:16`` and
+       ``rx_tile:spec:psrr_10m``.
+   * - 17. RCV-1 gain on the kit's own models
+     - blocker
+     - Judged on the kit's models as signoff runs them, the ff_hot load
+       is 10.44 kOhm rather than 8.32, so VOC1 rises to 0.347 V, the
+       pair keeps 24 mV of margin and the gain is 2.30 against 2.5.
+     - The RCV-1 tail is biased from a replica of the load resistor, so
+       VOC1 does not follow the resistor's spread in either view. The
+       sizer checks headroom and gain in both views.
+     - ``rcv_ac`` in both resistor views at all corners, printing the
+       pair's margin, and ``rcv1_gain`` at ff_hot with its margin. Not
+       built yet. Pending as ``cabix:review:17`` and
+       ``rx_tile:spec:rcv1_gain``.
+   * - 18. pass_half and the droop row
+     - major
+     - Halving the native lowered droop at every corner run, since the
+       weak-inversion VGS step does not depend on width. Only
+       ``psrr_100k`` at ss_cold with 400 uA of external load failed.
+     - The ldo bench prints PSRR as the worst of the standing load and
+       400 uA more. The ``pass_half`` entry names ``spec:droop`` and
+       stays a listed miss unless the final design shows otherwise, and
+       a second entry names the row that a pre-run shows failing.
+     - The ``pass_half`` pre-run and both fault entries. Not built yet.
+       Pending as ``cabix:review:18`` and ``cabix:fault:pass_half``.
+   * - 19. Drain-to-gate coupling and PSRR at 10 MHz
+     - major
+     - At 650 uA PSRR at 10 MHz improves as the native narrows, which a
+       drain-conductance path alone would not do. Every 100 fF more from
+       gate to VIN costs about 2 dB.
+     - The PSRR study counts the gate-to-VIN capacitance. The gate net
+       runs shielded from VIN by VSS, and its extracted capacitance to
+       VIN is reported.
+     - ``psrr_10m`` at every corner after extraction, and the extracted
+       gate-to-VIN capacitance in the datasheet. Not built yet. Pending
+       as ``cabix:review:19``.
+   * - 20. Tile current with 350 uA standing
+     - major
+     - Holding 350 uA at ss_cold needs a dummy of about 240 uA, which
+       puts the tile at 441 to 453 uA at ff_hot against the 450 uA row.
+     - The standing load tops the receiver up to a fixed total near 250
+       uA, and droop margin is sought from the gate push first.
+     - ``tile_current`` at ff_hot in both EN states. Not built yet.
+       Pending as ``cabix:review:20`` and ``rx_tile:spec:tile_current``.
+   * - 21. CI budget without the tempco runs
+     - minor
+     - The tempco variants of ``rcv_ac`` and ``rcv_eye`` at six corners
+       add about 2.2 minutes and take the budget to 60 minutes.
+     - The corrected runs share the plain run's ngspice process where
+       the bench allows, and each fault re-runs only its row.
+     - A two-core CI run with each step's time. Not built yet. Pending
+       as ``cabix:review:21``.
+   * - 22. The cascoded pass device
+     - major
+     - A second native in series with a static replica gate bias raised
+       PSRR at 10 MHz to 22.3 dB at ss_hot, but droop rose to 71.2 mV at
+       ff_hot and PSRR at 100 kHz fell to 36.3 dB at ss_cold and 650 uA.
+     - The study of PSRR at 10 MHz weighs a low-impedance gate buffer, a
+       capacitive feed-forward and a cascode whose gate rises during the
+       step, each at all seven corners with droop and PSRR at 100 kHz in
+       the same table. After three recorded attempts out of reach, the
+       row is printed unmet with its best figure.
+     - The study's table in the LDO datasheet, and ``psrr_10m``,
+       ``psrr_100k`` and ``droop`` at every corner after extraction. Not
+       built yet. Pending as ``cabix:review:16``,
+       ``rx_tile:spec:psrr_10m``, ``rx_tile:spec:psrr_100k`` and
+       ``rx_tile:spec:droop``.
+   * - 23. RCV-1 gain margin with a fixed VSET
+     - major
+     - With VSET at a quarter of VDDRX every row passed in both views,
+       but RCV-1 gain at ff_hot was 2.54 and the ss_cold eye 60.5 % with
+       the tempco applied, and ``tail_half`` missed its row by 3 %. One
+       operating point at ss_cold was false.
+     - VSET tracks VS1 and the pair grows to 48 to 64 fingers per side.
+       The bias loop gets a start-up path and a loop-gain check, and
+       every bench seeds its operating point and checks it for range.
+     - ``rcv1_gain`` and ``eye_opening`` at every corner in both views
+       with their margins in the datasheet, the ``tail_half`` pre-run
+       and a start-up transient from zero supply. Not built yet. Pending
+       as ``cabix:review:17``, ``cabix:fault:tail_half`` and
+       ``rx_tile:spec:eye_opening``.
