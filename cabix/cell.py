@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cabix import schematic
 from cabix.pdk import sky130
 
 
@@ -146,7 +147,8 @@ class Cell:
         height = 20 * max(len(left), len(right), 1) + 20
         lines = [
             "v {xschem version=3.4.5 file_version=1.2}",
-            "G {type=subcircuit",
+            "G {}",
+            "K {type=subcircuit",
             'format="@name @pinlist @symname"',
             "template=\"name=x1\"",
             "}",
@@ -166,6 +168,9 @@ class Cell:
         lines.append("T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}")
         return "\n".join(lines) + "\n"
 
+    def schematic(self):
+        return schematic.schematic(self)
+
     def check_ports(self):
         for p in self.ports:
             if not p.shapes:
@@ -180,4 +185,5 @@ class Cell:
         self.layout.write(str(gds))
         (folder / f"{self.name}.spice").write_text(self.spice())
         (folder / f"{self.name}.sym").write_text(self.symbol())
+        (folder / f"{self.name}.sch").write_text(self.schematic())
         return gds
