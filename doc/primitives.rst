@@ -2,7 +2,7 @@ Primitives
 ==========
 
 Each primitive call returns a cell that writes one GDS, one SPICE subcircuit
-with its ports in order and one xschem symbol. We draw every shape with
+with its ports in order, one xschem symbol and one xschem schematic. We draw every shape with
 klayout.db from the rule table in ``cabix/pdk/sky130.py``. No kit macro or
 PCell is used.
 
@@ -116,6 +116,71 @@ outside it.
      - the n-well fills the ring, which is the body and ties to B
 
 ``deep_nwell`` is not built yet.
+
+Views
+-----
+
+``cell.write(folder)`` writes four files per cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - NAME.gds
+     - the layout
+   * - NAME.spice
+     - the subcircuit, ports in order, one kit subcircuit instance per device
+   * - NAME.sym
+     - xschem symbol of type subcircuit, pins in the order of the .spice
+   * - NAME.sch
+     - xschem schematic of the same devices and ports
+
+The schematic places the kit's symbol of each device (``sky130_fd_pr`` under
+``$PDK_ROOT/$PDK/libs.tech/xschem``) on a grid of six to a row, with the
+device's attributes, which for a MOS are W, L, nf, mult and model. We read
+the pin positions from the kit's .sym file each time a schematic is written,
+so any kit symbol works, and each pin gets a short wire and a lab_pin that
+names its net. Every port is an iopin, placed in port order and numbered with
+``sim_pinnumber``. A cell records no port direction and its symbol declares
+every pin inout. The writer stops with a message when a symbol file is
+missing, when a device names a pin the symbol lacks or when it leaves one of
+the symbol's pins unconnected.
+
+A block schematic that places NAME.sym descends into NAME.sch beside it and
+netlists the primitive as a .subckt with its devices.
+
+``cabix.xschem.netlist`` netlists one schematic in batch with the kit's
+xschemrc and a HOME of its own that holds an empty ``.xschem`` folder::
+
+   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+     --tcl "set undo_type memory; set spiceprefix 1; set lvs_netlist 1; set top_is_subckt 1" \
+     -o OUT -N NAME.spice NAME.sch
+
+- ``lvs_netlist`` takes each symbol's ``lvs_format``, which leaves out the
+  junction areas, and writes the top level as a .subckt of its pins.
+- The undo buffer in memory keeps xschem from exiting without a netlist when
+  many runs share one HOME.
+- A run that exits non-zero, writes no netlist or reports a symbol missing
+  fails with xschem's message.
+
+``tests/test_schematic.py`` netlists the schematic of every gallery cell and
+compares it with the cell's .spice through ``cabix.netlist``. Both netlists
+must agree in subcircuit name and port order, and each device in model, nets
+in terminal order, W, L, nf and multiplicity (m, or the kit's mult where m is
+left out). Numbers must agree to one part in 10^9. Stand-in devices for
+res_xhigh_po_1p41 and cap_mim_m3_1 hold the writer for ResArray and MimArray
+ahead of those primitives. ``tests/test_symbol.py`` netlists a block that
+places a mirror's symbol and compares the mirror's .subckt in the block's
+netlist with the mirror's .spice.
+
+The kit's resistor symbols list pin M before P, so xschem writes the net of M
+as the first terminal. A resistor's .spice line must follow the same order,
+and the test fails a device that puts P first.
+
+We don't check how the schematic is drawn (label overlaps, spacing). Sign-off
+LVS still compares the layout with the .spice, not with the schematic's
+netlist.
 
 Gallery
 -------
