@@ -107,6 +107,13 @@ RULES = {
     "lvid_enclose_gate": Rule(0.10, "lvid", "native marker enclosure of gate, as Magic writes it"),
     "mv_gate_length": Rule(0.50, "poly.13", "thick-oxide gate length"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion to the nearest tap of its well or substrate"),
+
+    # The KLayout deck numbers dnwell.2 and dnwell.3 one lower, and Magic calls nwell.5 nwell.5a.
+    "dnwell_width": Rule(3.0, "dnwell.2", "deep n-well width"),
+    "dnwell_space": Rule(6.3, "dnwell.3", "deep n-well spacing"),
+    "nwell_enclose_dnwell": Rule(0.40, "nwell.5", "n-well enclosure of deep n-well"),
+    "dnwell_enclose_nwell_hole": Rule(1.03, "nwell.6", "deep n-well enclosure of an n-well hole"),
+    "nwell_space_dnwell": Rule(4.5, "nwell.7", "n-well to deep n-well spacing on separate nets"),
 }
 
 

@@ -4,7 +4,7 @@ from cabix.device.via import via1
 from cabix.pdk import sky130
 from cabix.pdk.sky130 import nm, rule
 
-RINGS = ("ptap", "nwell", "none")
+RINGS = ("ptap", "nwell", "deep_nwell", "none")
 
 
 def default_ring(dev):
