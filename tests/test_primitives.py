@@ -176,7 +176,6 @@ def test_row_taps_reach_every_diffusion():
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 0)), "ratio 1:0 needs at least one finger"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 2, 4)), "must be two whole numbers"),
     (lambda: Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "spiral"), "pattern 'spiral' is not one of"),
-    (lambda: GuardRing(DiffPair("nfet_01v8", 1.0, 0.15, 2, "AB"), "deep_nwell"), "deep_nwell is not built yet"),
 ])
 def test_bad_inputs_name_the_problem(call, message):
     with pytest.raises(ValueError, match=message):
@@ -203,15 +202,20 @@ def test_specification_calls_run_as_typed(tmp_path):
         assert gds.is_file() and gds.with_suffix(".spice").is_file() and gds.with_suffix(".sym").is_file()
 
 
-@pytest.mark.parametrize("kind, net", [("ptap", "SUB"), ("nwell", "NW")])
-def test_empty_ring_is_one_net_on_its_port(tmp_path, kind, net):
+@pytest.mark.parametrize("kind, nets", [("ptap", ["SUB"]), ("nwell", ["NW"]), ("deep_nwell", ["PW", "NW"])])
+def test_empty_ring_is_one_net_on_its_port(tmp_path, kind, nets):
     cell = GuardRing(kind=kind)
-    assert [p.name for p in cell.ports] == [net]
+    assert [p.name for p in cell.ports] == nets
     gds = written(cell, tmp_path)
     for layer in ("tap", "li", "met1"):
         pieces = list(region(gds, layer).merged().each())
-        assert len(pieces) == 1 and pieces[0].holes() == 1, layer
-    assert texts(gds, "met1.pin") == [net]
-    label = region(gds, "met1.pin").bbox()
-    assert region(gds, "met1").bbox().contains(label.center())
+        assert len(pieces) == len(nets) and all(p.holes() == 1 for p in pieces), layer
+    assert sorted(texts(gds, "met1.pin")) == sorted(nets)
+
+    # Each label sits on a ring of its own
+    rings = list(region(gds, "met1").merged().each())
+    owners = []
+    for label in region(gds, "met1.pin").each():
+        owners.append([i for i, ring in enumerate(rings) if ring.inside(label.bbox().center())])
+    assert sorted(owner for found in owners for owner in found) == list(range(len(nets)))
     assert not region(gds, "diff") and not region(gds, "poly")
