@@ -25,12 +25,20 @@ GALLERY = {
         Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "common_centroid", dummies=1, taps=False), "ptap"),
     "mir_p_1to1_id_d2": lambda: Mirror("pfet_01v8", 0.42, 0.15, (1, 1), "interdigitated", dummies=2),
     "mir_nvt_1to2_cc": lambda: Mirror("nfet_03v3_nvt", 4.0, 0.6, (1, 2), "common_centroid", dummies=1),
+    "dp_nlvt_abba_d2_dnw": lambda: GuardRing(
+        DiffPair("nfet_01v8_lvt", 2.0, 0.35, 4, "ABBA", dummies=2, taps=False, ring="deep_nwell"), "deep_nwell"),
+    "mir_nlvt_1to4_cc_d1_dnw": lambda: GuardRing(
+        Mirror("nfet_01v8_lvt", 2.0, 1.0, (1, 4), "common_centroid", dummies=1, taps=False, ring="deep_nwell"),
+        "deep_nwell"),
+    "dp_nvt_abba_d1_dnw": lambda: GuardRing(
+        DiffPair("nfet_03v3_nvt", 4.0, 0.9, 4, "ABBA", dummies=1, taps=False, ring="deep_nwell"), "deep_nwell"),
 
     # The specification's calls exactly as typed
     "spec_diffpair": lambda: DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
     "spec_mirror": lambda: Mirror(ratio=(1,4), pattern='common_centroid'),
     "spec_ring_ptap": lambda: GuardRing(kind='ptap'),
     "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
+    "spec_ring_deep_nwell": lambda: GuardRing(kind='deep_nwell'),
 }
 
 
