@@ -49,7 +49,8 @@ DiffPair
 
 W and L are in um, nf is the number of fingers per side and the pattern
 holds nf letters A and nf letters B. The default ring is ptap for an NMOS
-pair and nwell for a PMOS pair, and ``ring="none"`` asks for none.
+pair and nwell for a PMOS pair, ``ring="deep_nwell"`` marks an NMOS row for
+a deep_nwell ring, and ``ring="none"`` asks for none.
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +97,11 @@ letters evenly and keeps no common centroid.
 GuardRing
 ---------
 
-``GuardRing(cell, kind="ptap" | "nwell")``
+``GuardRing(around=None, kind="ptap" | "nwell" | "deep_nwell", name=None, opening=(5.0, 5.0))``
 
 A closed ring of tap diffusion with licons, li1, mcons and met1 around a
 primitive. Every met2 track of the cell runs through the ring to a pin
-outside it.
+outside it, and a deep_nwell ring's tracks run through both of its rings.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +115,93 @@ outside it.
    * - nwell
      - a separate n-well ring on a new port NW, and the row needs its taps
      - the n-well fills the ring, which is the body and ties to B
+   * - deep_nwell
+     - a p+ tap ring on the isolated p-well ties to B, and an n-well ring
+       over the deep n-well's edge is a new port NW
+     - refused
 
-``deep_nwell`` is not built yet.
+A PMOS row has its own n-well, which would join the deep n-well and the NW
+ring, so ``deep_nwell`` refuses it with a message, and it refuses an NMOS
+cell that already sits in an nwell ring for the same reason.
+
+Rings without a cell
+~~~~~~~~~~~~~~~~~~~~
+
+``GuardRing(kind=...)`` with no cell draws the ring around an empty opening,
+5 x 5 um unless ``opening`` gives width and height in um. The ports are the
+ring nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Ports
+     - Least opening (um)
+     - Set by
+   * - ptap
+     - SUB
+     - 0.63
+     - psdm hole, nsd.2
+   * - nwell
+     - NW
+     - 1.82
+     - n-well hole, nwell.2a
+   * - deep_nwell
+     - PW, NW
+     - 0.63
+     - psdm hole, nsd.2
+
+A smaller opening is refused with the rule's name.
+
+Deep n-well
+~~~~~~~~~~~
+
+We build the tub from the inside out.
+
+- The p+ tap ring stands 0.4 um from the cell, as the ptap ring does. Inside
+  the deep n-well it is the only tie of the isolated p-well, so the NMOS
+  devices need no row taps.
+- The n-well ring's hole keeps difftap.11 to the p+ tap ring, difftap.9 to
+  the row's diffusion and, for the native device, hvi.5 to its thick-oxide
+  diffusion and hvi marker.
+- The deep n-well reaches nwell.6 beyond the hole, and the n-well ring
+  nwell.5 beyond the deep n-well, so the ring straddles the deep n-well's
+  edge as Magic's nwell.5a check asks.
+- The n+ tap ring runs in the middle of the n-well ring, at least difftap.10
+  inside its edges.
+
+Placement is left to the block. Another deep n-well must stay dnwell.3 away
+and an n-well on another net nwell.7 away from the deep n-well. The values
+are in ``cabix/pdk/sky130.py``. The kit's KLayout deck numbers the deep
+n-well width and spacing dnwell.1 and dnwell.2, and checks neither nwell.5
+nor nwell.7. Magic checks both.
+
+Magic extracts everything inside the n-well hole, with or without
+diffusion over it, as one node, the isolated p-well. It takes the name of
+the p+ tap ring's net, so the devices' body is B around a cell and PW
+without one. The deep n-well and the n-well ring are NW. Magic extracts no
+diode for the tub. Its junctions appear only as capacitances, and the
+substrate under the tub, which these cells do not tap, is the node that
+signoff calls untied_substrate.
+
+.. list-table:: Tub capacitances from ``signoff run signoff/primitives.toml`` on commit 53e774a
+   :header-rows: 1
+
+   * - Cell
+     - Isolated p-well to NW (fF)
+     - NW to substrate (fF)
+   * - dp_nlvt_abba_d2_dnw
+     - 10.6
+     - 16.2
+   * - mir_nlvt_1to4_cc_d1_dnw
+     - 15.6
+     - 22.6
+   * - dp_nvt_abba_d1_dnw
+     - 15.8
+     - 22.5
+   * - spec_ring_deep_nwell
+     - 6.3
+     - 10.8
 
 Gallery
 -------
@@ -123,10 +209,18 @@ Gallery
 ``signoff/primitives.toml`` lists the gallery of ``cabix/gallery.py``. It
 spans the five devices, L at the ends of the model bins, odd and even finger
 counts, ABBA and ABAB patterns, zero to two dummies per end, ratios 1:1, 1:2
-and 1:4 and both ring kinds. DRC (the kit's KLayout deck and Magic's full
+and 1:4 and all three ring kinds. DRC (the kit's KLayout deck and Magic's full
 rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
 
-.. list-table:: Gallery cells, areas from ``signoff run signoff/primitives.toml`` in the CI run on commit b120c71
+The deep_nwell cells hold the receiver's LVT pair and mirror and a native
+pair, and neither deck flags the native device inside the deep n-well. The
+gallery also holds the specification's calls as typed, named ``spec_*``.
+Three of them are rings without a cell, whose schematics hold no device, so
+signoff's LVS refuses them and ``signoff/pending`` lists them. Their DRC and
+extraction pass, and ``test_empty_ring_is_one_net_on_its_port`` checks their
+nets instead.
+
+.. list-table:: Gallery cells, areas from ``signoff run signoff/primitives.toml`` on commit 53e774a
    :header-rows: 1
 
    * - Cell
@@ -241,6 +335,27 @@ rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
      - 1
      - row taps
      - 74.9
+   * - dp_nlvt_abba_d2_dnw
+     - nfet_01v8_lvt
+     - 2 x 0.35
+     - ABBA
+     - 2
+     - deep_nwell
+     - 120.1
+   * - mir_nlvt_1to4_cc_d1_dnw
+     - nfet_01v8_lvt
+     - 2 x 1
+     - 1:4 common centroid
+     - 1
+     - deep_nwell
+     - 168.7
+   * - dp_nvt_abba_d1_dnw
+     - nfet_03v3_nvt
+     - 4 x 0.9
+     - ABBA
+     - 1
+     - deep_nwell
+     - 169.4
 
 The gallery's own row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
 (``nfet_01v8_lvt``, W 2 um, L 1 um). The bench ``benches/mirror_ratio.sp``
@@ -275,4 +390,6 @@ Limits of what is checked
   row sees no stress effect of the island cuts. It measures the wiring and
   the geometry of the fingers only.
 - The primitives are not simulated with mismatch.
+- The deep n-well's junction diodes are not extracted, so no simulation sees
+  their leakage or a forward-biased tub.
 - Antenna rules are not run.
