@@ -24,6 +24,13 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -107,6 +114,31 @@ RULES = {
     "lvid_enclose_gate": Rule(0.10, "lvid", "native marker enclosure of gate, as Magic writes it"),
     "mv_gate_length": Rule(0.50, "poly.13", "thick-oxide gate length"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion to the nearest tap of its well or substrate"),
+    "via2_size": Rule(0.20, "via2.1a", "via2 width and length"),
+    "via2_space": Rule(0.20, "via2.2", "via2 spacing"),
+    "met2_enclose_via2": Rule(0.04, "via2.4", "met2 enclosure of via2"),
+    "met2_enclose_via2_one": Rule(0.085, "via2.5", "met2 enclosure of via2 on two adjacent edges"),
+    "met3_width": Rule(0.30, "m3.1", "met3 width"),
+    "met3_space": Rule(0.30, "m3.2", "met3 spacing"),
+    "met3_wide_space": Rule(0.40, "m3.3cd", "spacing of met3 wider than 3 um"),
+    "met3_enclose_via2": Rule(0.065, "m3.4", "met3 enclosure of via2"),
+    "met3_area": Rule(0.24, "m3.6", "met3 area, um2"),
+    "via3_size": Rule(0.20, "via3.1", "via3 width and length"),
+    "via3_space": Rule(0.20, "via3.2", "via3 spacing"),
+    "met3_enclose_via3": Rule(0.06, "via3.4", "met3 enclosure of via3"),
+    "met3_enclose_via3_one": Rule(0.09, "via3.5", "met3 enclosure of via3 on two adjacent edges"),
+    "met4_width": Rule(0.30, "m4.1", "met4 width"),
+    "met4_space": Rule(0.30, "m4.2", "met4 spacing"),
+    "met4_enclose_via3": Rule(0.065, "m4.3", "met4 enclosure of via3"),
+    "met4_area": Rule(0.24, "m4.4a", "met4 area, um2"),
+    "met4_wide_space": Rule(0.40, "m4.5ab", "spacing of met4 wider than 3 um"),
+    "capm_width": Rule(1.0, "capm.1", "MIM top plate width"),
+    "capm_space": Rule(0.84, "capm.2a", "MIM top plate spacing"),
+    "met3_enclose_capm": Rule(0.14, "capm.3", "met3 enclosure of the MIM top plate"),
+    "capm_enclose_via3": Rule(0.14, "capm.4", "MIM top plate enclosure of via3"),
+    "capm_space_via3": Rule(0.14, "capm.5", "MIM top plate spacing to via3"),
+    "capm_space_via2": Rule(0.14, "capm.8", "MIM top plate spacing to via2"),
+    "capm_space_met3": Rule(0.50, "capm.11", "MIM top plate spacing to met3 that does not overlap it"),
 }
 
 
@@ -223,3 +255,17 @@ def check_size(name, w, l):
     if w > wmax + 1e-4:
         raise ValueError(f"{name}: W per finger = {w:.3f} um is above the widest model bin, W max {wmax:.3f} um")
     raise ValueError(f"{name}: no model bin holds W per finger = {w:.3f} um with L = {l:.3f} um")
+
+
+# CAPACITORS
+# The MIM devices that a primitive can draw, by the kit's short name
+CAPACITORS = {
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+
+def capacitor(name):
+    if name not in CAPACITORS:
+        known = ", ".join(sorted(CAPACITORS))
+        raise ValueError(f"capacitor {name!r} is not in the sky130 capacitor table; only {known} is built")
+    return CAPACITORS[name]
