@@ -1,4 +1,4 @@
-from cabix.primitive import DiffPair, GuardRing, Mirror
+from cabix.primitive import DiffPair, GuardRing, MimArray, Mirror
 
 # GALLERY
 # Each entry spans part of the primitives' parameters; signoff/primitives.toml lists the same names.
@@ -25,10 +25,16 @@ GALLERY = {
         Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "common_centroid", dummies=1, taps=False), "ptap"),
     "mir_p_1to1_id_d2": lambda: Mirror("pfet_01v8", 0.42, 0.15, (1, 1), "interdigitated", dummies=2),
     "mir_nvt_1to2_cc": lambda: Mirror("nfet_03v3_nvt", 4.0, 0.6, (1, 2), "common_centroid", dummies=1),
+    "mim_4_1x1_d": lambda: MimArray("cap_mim_m3_1", 4, (1.0, 1.0), dummies=True),
+    "mim_4_4x6": lambda: MimArray("cap_mim_m3_1", 4, (4.0, 6.0)),
+    "mim_6_3x2_d": lambda: MimArray("cap_mim_m3_1", 6, (3.0, 2.0), dummies=True),
+    "mim_16_2p5x2p5": lambda: MimArray("cap_mim_m3_1", 16, (2.5, 2.5)),
+    "mim_16_5x5_d": lambda: MimArray("cap_mim_m3_1", 16, (5.0, 5.0), dummies=True),
 
     # The specification's calls exactly as typed
     "spec_diffpair": lambda: DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
     "spec_mirror": lambda: Mirror(ratio=(1,4), pattern='common_centroid'),
+    "spec_mimarray": lambda: MimArray('cap_mim_m3_1', units=16),
     "spec_ring_ptap": lambda: GuardRing(kind='ptap'),
     "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
 }
