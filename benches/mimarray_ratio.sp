@@ -26,8 +26,9 @@ XK16 kit 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
 .control
 ac lin 1 1meg 1meg
-let c_array_pf = imag(-i(varray)) / (2 * pi * frequency) * 1e12
-let c_kit_pf = imag(-i(vkit)) / (2 * pi * frequency) * 1e12
+let f = real(frequency)
+let c_array_pf = imag(-i(varray)) / (2 * pi * f) * 1e12
+let c_kit_pf = imag(-i(vkit)) / (2 * pi * f) * 1e12
 let ratio = c_array_pf / c_kit_pf
 print c_array_pf c_kit_pf ratio
 .endc
