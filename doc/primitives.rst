@@ -9,7 +9,7 @@ PCell is used.
 Design
 ------
 
-A primitive is one finger row of one device.
+A transistor primitive is one finger row of one device.
 
 - Each letter of the pattern is one finger. Neighbouring fingers share their
   diffusion where the nets allow it. Fingers of different letters can share
@@ -117,16 +117,66 @@ outside it.
 
 ``deep_nwell`` is not built yet.
 
+MimArray
+--------
+
+``MimArray(dev="cap_mim_m3_1", units=16, unit=(5.0, 5.0), dummies=False, name=None)``
+
+The array is one capacitor of equal MIM units from TOP to BOT. unit is W x L
+of one top plate in um, W along x. The default unit of 5 x 5 um is our own
+choice, about 53 fF at tt. Only ``cap_mim_m3_1`` is built, and any other name
+fails and names it.
+
+- The rows and columns are the factor pair of the count nearest a square,
+  with no more rows than columns. 16 units are drawn 4 x 4, 6 units 2 x 3, and
+  a prime count is one row.
+- One met3 sheet is the bottom plate of every unit. It reaches 0.43 um past
+  the outer plates, room for a dummy's via3 cuts beside its plate.
+- Each top plate (capm) carries via3 cuts at the least pitch, 0.14 um inside
+  its edge, under a met4 plate. The met4 plates of neighbouring units are
+  joined by 1 um straps along every row and every column.
+- Neighbouring top plates stand 1.05 um apart, more than capm.2a asks. Magic's
+  met4.5a takes the met4 within 0.4 um of a plate wider than 3 um as a halo,
+  and a strap that holds two halos less than 0.4 um apart is a violation, so
+  the met4 plates stand 1.2 um apart.
+- With ``dummies=True`` a ring of dummy units surrounds the array. The met4
+  plate of each dummy runs outward in a tab and drops to the sheet through
+  via3, so both its plates are on BOT.
+- The SPICE subcircuit has one line per active unit, such as
+  ``XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1``, with the
+  attribute names of the kit's symbol ``cap_mim_m3_1.sym`` (c0 on TOP).
+  Magic extracts each dummy from BOT to BOT and LVS drops it as shorted, so
+  dummies stay out of the subcircuit. We also ran LVS once with the dummies
+  listed from BOT to BOT, and it matched them and passed as well.
+
+A unit under the least top plate width of capm.1 in W or L fails at once and
+names the rule, as does a unit off the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Function
+   * - TOP
+     - met4
+     - top plates, pin on the plate of the lower left active unit
+   * - BOT
+     - met3
+     - bottom plate, pin on the lower edge of the sheet
+
 Gallery
 -------
 
 ``signoff/primitives.toml`` lists the gallery of ``cabix/gallery.py``. It
 spans the five devices, L at the ends of the model bins, odd and even finger
 counts, ABBA and ABAB patterns, zero to two dummies per end, ratios 1:1, 1:2
-and 1:4 and both ring kinds. DRC (the kit's KLayout deck and Magic's full
+and 1:4 and both ring kinds. The MIM arrays span four to sixteen units, the
+least unit of 1 x 1 um, a unit longer than wide, a 2 x 3 array, and arrays
+with and without a dummy ring. DRC (the kit's KLayout deck and Magic's full
 rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
 
-.. list-table:: Gallery cells, areas from ``signoff run signoff/primitives.toml`` in the CI run on commit b120c71
+.. list-table:: Gallery cells, areas from ``signoff run signoff/primitives.toml`` in the CI run on commit b120c71, the MIM arrays from the same command on commit 03062a6
    :header-rows: 1
 
    * - Cell
@@ -241,8 +291,50 @@ rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
      - 1
      - row taps
      - 74.9
+   * - mim_4_1x1_d
+     - cap_mim_m3_1
+     - 1 x 1
+     - 2 x 2 array
+     - ring
+     - none
+     - 64.2
+   * - mim_4_4x6
+     - cap_mim_m3_1
+     - 4 x 6
+     - 2 x 2 array
+     - 0
+     - none
+     - 137.8
+   * - mim_6_3x2_d
+     - cap_mim_m3_1
+     - 3 x 2
+     - 2 x 3 array
+     - ring
+     - none
+     - 240.9
+   * - mim_16_2p5x2p5
+     - cap_mim_m3_1
+     - 2.5 x 2.5
+     - 4 x 4 array
+     - 0
+     - none
+     - 196.3
+   * - mim_16_5x5_d
+     - cap_mim_m3_1
+     - 5 x 5
+     - 4 x 4 array
+     - ring
+     - none
+     - 1303.9
+   * - spec_mimarray
+     - cap_mim_m3_1
+     - 5 x 5
+     - 4 x 4 array
+     - 0
+     - none
+     - 576.5
 
-The gallery's own row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
+The gallery's mirror row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
 (``nfet_01v8_lvt``, W 2 um, L 1 um). The bench ``benches/mirror_ratio.sp``
 forces OUT to the diode's voltage and reads output over input current with
 20 uA in. The row asks for 3.92 to 4.08.
@@ -268,6 +360,61 @@ The fault ``tests/faults/mirror_short_output.patch`` drops one output finger
 from the common-centroid mirror in layout and schematic alike. LVS still
 matches, and the ratio row must fail.
 
+The MIM row ``mimarray_ratio`` runs ``benches/mimarray_ratio.sp`` on the
+extracted ``spec_mimarray``, the specification's call. The deck drives the
+array and sixteen kit devices of 5 x 5 um side by side at 1 MHz, each from its
+own 1 V source with its bottom plate on ground, and reads C = Im(I) / (2 pi f V)
+for each. The row asks for a ratio of 0.97 to 1.03.
+
+.. list-table:: MIM array against sixteen kit units from ``signoff run signoff/primitives.toml`` on commit 03062a6
+   :header-rows: 1
+
+   * - Corner
+     - Array (pF)
+     - Kit units (pF)
+     - Ratio
+   * - tt
+     - 0.9004
+     - 0.8487
+     - 1.0608
+   * - ss_cold
+     - 1.0332
+     - 0.9816
+     - 1.0526
+   * - ff_hot
+     - 0.7794
+     - 0.7278
+     - 1.0710
+
+By hand at tt we get the kit's figure from two sources in the kit.
+
+- The simulated model (``libs.tech/combined/continuous/models_capacitors.spice``)
+  takes a unit as sw_cap_mim_ca (W + dw) (L + dw), with 2.0 fF/um2 and
+  dw = 0.15 um at tt from ``continuous/parameters_cap_nom.spice``. Sixteen
+  units give 16 x 2.0 x 5.15 x 5.15 = 848.7 fF, the bench's kit figure.
+- The kit's area and fringe capacitance, 2.00 fF/um2 and 0.19 fF/um of
+  perimeter (camimc and cpmimc in
+  ``libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice``, the same
+  figures as the symbol's value text and the Magic PCell's defaults), give
+  16 x (25 x 2.00 + 20 x 0.19) = 860.8 fF. The model's dw stands in for the
+  fringe with 3.0 fF per unit against 3.8 fF, so the two differ by 1.4 %.
+
+The extracted array holds the same sixteen units and 51.6 fF of wiring that
+Magic extracts, 48.6 fF from TOP to BOT and 3.0 fF from TOP to the substrate.
+The wiring does not move with the corner, so the ratio is highest at ff_hot,
+where the kit's capacitance is least.
+
+The row fails at every corner and stands open in ``signoff/pending``. Of the
+48.6 fF, 30.6 fF is the tech file's met4-to-met3 area capacitance
+(84.03 aF/um2) under the 364 um2 of met4 that lies on the top plates, and most
+of the rest is the fringe of those plates' edges. Magic keeps capm on a plane
+of its own outside the metal plane order, so it lets met4 see met3 through the
+top plate, which is on TOP and shields them from each other. The met4 over
+bare met3, the straps across the gaps, is 25.2 um2 or about 2.1 fF. We keep
+the met4 and via3 over the whole plate, as the kit's own PCell draws it and as
+the kit's older model (``libs.ref/sky130_fd_pr/spice``) assumes for its via3
+resistance, rather than thin the met4 for the extraction's sake.
+
 Limits of what is checked
 -------------------------
 
@@ -275,4 +422,6 @@ Limits of what is checked
   row sees no stress effect of the island cuts. It measures the wiring and
   the geometry of the fingers only.
 - The primitives are not simulated with mismatch.
+- The MIM array's wiring is judged on Magic's extraction, which counts the
+  met4 on the top plates as coupling to met3.
 - Antenna rules are not run.
