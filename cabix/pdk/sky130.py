@@ -15,6 +15,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
     "licon": (66, 44),
     "li": (67, 20),
     "li.pin": (67, 16),
@@ -30,6 +31,7 @@ LAYERS = {
     "lvtn": (125, 44),
     "hvi": (75, 20),
     "lvid": (81, 60),
+    "urpm": (79, 20),
     "boundary": (235, 4),
     "marker": (200, 0),
 }
@@ -107,6 +109,24 @@ RULES = {
     "lvid_enclose_gate": Rule(0.10, "lvid", "native marker enclosure of gate, as Magic writes it"),
     "mv_gate_length": Rule(0.50, "poly.13", "thick-oxide gate length"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion to the nearest tap of its well or substrate"),
+    "res_width_0p35": Rule(0.35, "rpm.1b", "precision poly resistor width, 0p35"),
+    "res_width_0p69": Rule(0.69, "rpm.1c", "precision poly resistor width, 0p69"),
+    "res_width_1p41": Rule(1.41, "rpm.1d", "precision poly resistor width, 1p41"),
+    "res_width_2p85": Rule(2.85, "rpm.1e", "precision poly resistor width, 2p85"),
+    "res_width_5p73": Rule(5.73, "rpm.1f", "precision poly resistor width, 5p73"),
+    "res_licons_0p35": Rule(1, "rpm.1g", "licons in one terminal of a 0p35 resistor"),
+    "res_licons_0p69": Rule(1, "rpm.1h", "licons in one terminal of a 0p69 resistor"),
+    "res_licons_1p41": Rule(2, "rpm.1i", "licons in one terminal of a 1p41 resistor"),
+    "res_licons_2p85": Rule(4, "rpm.1j", "licons in one terminal of a 2p85 resistor"),
+    "res_licons_5p73": Rule(8, "rpm.1k", "licons in one terminal of a 5p73 resistor"),
+    "res_licon_width": Rule(0.19, "licon.1b", "licon width inside a precision resistor"),
+    "res_licon_length": Rule(2.0, "licon.1c", "licon length inside a precision resistor"),
+    "res_licon_space": Rule(0.51, "licon.2c", "spacing of slotted licons side by side"),
+    "urpm_width": Rule(1.27, "urpm.1a", "urpm width, as the kit's KLayout deck names it after rpm.1a"),
+    "urpm_enclose_res": Rule(0.20, "rpm.3", "rpm and urpm enclosure of the resistor poly"),
+    "psdm_enclose_res": Rule(0.11, "rpm.4", "psdm enclosure of the resistor poly"),
+    "npc_enclose_res": Rule(0.095, "rpm.5", "npc enclosure of the resistor poly"),
+    "res_space": Rule(0.48, "poly.9", "poly resistor spacing to poly, diffusion and tap"),
 }
 
 
@@ -148,6 +168,55 @@ def device(name):
         known = ", ".join(sorted(DEVICES))
         raise ValueError(f"device {name!r} is not in the sky130 device table ({known})")
     return DEVICES[name]
+
+
+# RESISTORS
+# The drawn widths are the kit's fixed sizes. The shortest body is the lmin of
+# the kit's Magic device generator (sky130A.tcl), which the design rules leave open.
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    widths: tuple
+    lmin: float
+
+    def width_rule(self, w):
+        """Rule key of a drawn width, or None when the kit has no such strip."""
+        if isinstance(w, bool) or not isinstance(w, (int, float)):
+            return None
+        for key in self.widths:
+            if abs(rule(key) - w) < 1e-6:
+                return key
+        return None
+
+    def model(self, w):
+        return f"sky130_fd_pr__{self.name}_{w:.2f}".replace(".", "p")
+
+    @property
+    def shortest(self):
+        """Shortest body in um.
+
+        Magic reads the body 0.08 um in from each licon slot and holds it to the
+        narrowest width in both directions, so a body at the generator's own
+        lmin of 0.50 um fails Magic's DRC.
+        """
+        magic = rule(self.widths[0]) + 2 * rule("poly_enclose_licon_one")
+        return round(max(self.lmin, magic), 3)
+
+
+RESISTORS = {
+    "res_xhigh_po": Resistor(
+        "res_xhigh_po",
+        ("res_width_0p35", "res_width_0p69", "res_width_1p41", "res_width_2p85", "res_width_5p73"),
+        0.50,
+    ),
+}
+
+
+def resistor(name):
+    if name not in RESISTORS:
+        known = ", ".join(sorted(RESISTORS))
+        raise ValueError(f"resistor {name!r} is not in the sky130 resistor table ({known})")
+    return RESISTORS[name]
 
 
 # MODEL BINS
