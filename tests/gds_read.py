@@ -85,3 +85,63 @@ def texts(path, name):
             found.append(shapes.shape().text.string)
         shapes.next()
     return found
+
+
+@dataclass
+class Strip:
+    x: float
+    ends: tuple
+    w: float
+    l: float
+
+
+@dataclass
+class Resistors:
+    strips: list
+    tap_nets: set
+
+
+def read_resistors(path):
+    """Poly resistor strips of a drawn array, left to right, with the nets of their two ends.
+
+    KLayout's resistor extractor takes the body under the resistor id layer
+    and the poly beyond it as the terminals; nets carry the names of the pin
+    labels on met1 and met2.
+    """
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name):
+        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+
+    poly, polyres, licon, li = layer("poly"), layer("polyres"), layer("licon"), layer("li")
+    mcon, met1, via, met2, tap = layer("mcon"), layer("met1"), layer("via"), layer("met2"), layer("tap")
+    met1_label = l2n.make_text_layer(layout.layer(*LAYERS["met1.pin"]), "met1_label")
+    met2_label = l2n.make_text_layer(layout.layer(*LAYERS["met2.pin"]), "met2_label")
+
+    body = poly & polyres
+    heads = poly - polyres
+    l2n.register(body, "body")
+    l2n.register(heads, "heads")
+    l2n.extract_devices(db.DeviceExtractorResistor("RES", 1.0), {"R": body, "C": heads})
+
+    for a, b in ((heads, licon), (tap, licon), (licon, li), (li, mcon), (mcon, met1), (met1, via), (via, met2)):
+        l2n.connect(a, b)
+    for conductor in (heads, tap, li, met1, met2):
+        l2n.connect(conductor)
+    l2n.connect(met1, met1_label)
+    l2n.connect(met2, met2_label)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    strips = []
+    for device in circuit.each_device():
+        ends = tuple(device.net_for_terminal(t).expanded_name() if device.net_for_terminal(t) else ""
+                     for t in (0, 1))
+        strips.append(Strip(device.trans.disp.x, ends, device.parameter("W"), device.parameter("L")))
+    strips.sort(key=lambda s: s.x)
+
+    tap_nets = {net.expanded_name() for net in circuit.each_net() if not l2n.shapes_of_net(net, tap).is_empty()}
+    return Resistors(strips, tap_nets)

@@ -1,5 +1,6 @@
 from cabix.primitive.diffpair import DiffPair
 from cabix.primitive.guardring import GuardRing
 from cabix.primitive.mirror import Mirror
+from cabix.primitive.resarray import ResArray
 
-__all__ = ["DiffPair", "GuardRing", "Mirror"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "ResArray"]
