@@ -1,4 +1,4 @@
-from cabix.primitive import DiffPair, GuardRing, Mirror
+from cabix.primitive import DiffPair, GuardRing, Mirror, ResArray
 
 # GALLERY
 # Each entry spans part of the primitives' parameters; signoff/primitives.toml lists the same names.
@@ -25,10 +25,19 @@ GALLERY = {
         Mirror("nfet_01v8", 1.0, 0.15, (1, 2), "common_centroid", dummies=1, taps=False), "ptap"),
     "mir_p_1to1_id_d2": lambda: Mirror("pfet_01v8", 0.42, 0.15, (1, 1), "interdigitated", dummies=2),
     "mir_nvt_1to2_cc": lambda: Mirror("nfet_03v3_nvt", 4.0, 0.6, (1, 2), "common_centroid", dummies=1),
+    "res_xhpo_1p41_s6_d": lambda: ResArray("res_xhigh_po", 1.41, 1.4, 6, dummies=True),
+    "res_xhpo_1p41_par4": lambda: ResArray("res_xhigh_po", 1.41, 2.0, 4, dummies=False, connect="parallel"),
+    "res_xhpo_1p41_s2_ptap": lambda: GuardRing(
+        ResArray("res_xhigh_po", 1.41, 2.0, 2, dummies=False, taps=False), "ptap"),
+    "res_xhpo_0p35_s5_d_mid_ptap": lambda: GuardRing(
+        ResArray("res_xhigh_po", 0.35, 3.0, 5, dummies=True, points={"MID": 2}, taps=False), "ptap"),
+    "res_xhpo_0p35_par3_d": lambda: ResArray("res_xhigh_po", 0.35, 0.51, 3, dummies=True, connect="parallel"),
+    "res_xhpo_5p73_s2_d": lambda: ResArray("res_xhigh_po", 5.73, 1.0, 2, dummies=True),
 
     # The specification's calls exactly as typed
     "spec_diffpair": lambda: DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
     "spec_mirror": lambda: Mirror(ratio=(1,4), pattern='common_centroid'),
+    "spec_resarray": lambda: ResArray('res_xhigh_po', segments=6, dummies=True),
     "spec_ring_ptap": lambda: GuardRing(kind='ptap'),
     "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
 }
