@@ -9,7 +9,7 @@ PCell is used.
 Design
 ------
 
-A primitive is one finger row of one device.
+A DiffPair or a Mirror is one finger row of one device.
 
 - Each letter of the pattern is one finger. Neighbouring fingers share their
   diffusion where the nets allow it. Fingers of different letters can share
@@ -92,6 +92,64 @@ letters evenly and keeps no common centroid.
      - common source
    * - B
      - body
+
+ResArray
+--------
+
+``ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, connect="series", points=None, taps=True, ring=None)``
+
+A row of equal xhigh_po strips side by side, 0.48 um apart (poly.9). W is
+one of the kit's drawn widths, 0.35, 0.69, 1.41, 2.85 or 5.73 um, and any
+other fails at once. The length is the body of one strip in um. The
+default of 5 um makes the specification's call
+``ResArray('res_xhigh_po', segments=6, dummies=True)`` a 0.35 um meander of
+about 220 kOhm at tt by the hand calculation of the gallery's resistor row,
+a bias resistor.
+
+- Each strip follows the kit's construction. Poly runs the body and a
+  2.08 um terminal at each end. The poly resistor id layer (66/13) covers the
+  body only and ends on the licon slots. Each terminal holds the kit's count
+  of 0.19 x 2 um licon slots (rpm.1g to rpm.1k) under li, mcons and met1.
+  psdm, npc and urpm cover all strips.
+- ``series`` joins alternate ends on met1, a meander from P at the bottom of
+  the first strip to M. ``parallel`` joins every bottom terminal to P and
+  every top terminal to M.
+- ``points={"MID": 3}`` adds a port on the node after segment 3. Tap points
+  exist only in a series array.
+- With ``dummies=True`` a dummy strip stands at each end. A met1 plate covers
+  each dummy from end to end and ties it to B, so LVS drops it as shorted.
+- Row taps (``taps=True``) are two p+ substrate taps beside the outer strips.
+  Without them the array goes into a ptap GuardRing, whose ring is then B.
+  GuardRing treats the array as an NMOS row, and the marker asks for ptap
+  unless ``ring`` says otherwise, for example
+  ``cabix ResArray series pattern=DRRRRRRD ring=ptap``.
+- Ports run on met2 tracks with their pins at the left end. P and the bottom
+  nodes run below the array, M, the top nodes and B above it.
+- urpm reaches half an implant spacing beyond the psdm at the terminals, so
+  the implant of a ring beside the cell keeps its spacing.
+
+The kit's model takes l as the body between the terminals. Magic reads the
+body 0.08 um short at each end, where its terminal begins, and extracts
+l + 0.16 um, so the extracted l equals the drawn body and the schematic's l.
+The shortest body is 0.51 um. Magic holds the body it reads to the narrowest
+width in both directions, so the lmin of 0.50 um in the kit's own device
+generator fails Magic's DRC, as a 1p41 strip drawn by that generator at its
+lmin showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - P
+     - end of the first segment
+   * - M
+     - end of the last segment in series, the other end of every strip in
+       parallel
+   * - B
+     - body: the substrate under the strips, the taps and the dummies
+   * - each name in ``points``
+     - node after the numbered segment
 
 GuardRing
 ---------
@@ -242,6 +300,62 @@ rules), LVS and extraction run on every cell at tt, ss_cold and ff_hot.
      - row taps
      - 74.9
 
+The ResArray cells span both connections, three widths, one to six segments,
+a tap point, with and without dummies, and row taps or a ptap ring.
+``res_xhpo_0p35_par3_d`` draws the shortest body.
+
+.. list-table:: ResArray gallery cells, areas from ``signoff run signoff/primitives.toml`` on commit cfa0586
+   :header-rows: 1
+
+   * - Cell
+     - W x L (um)
+     - Connection
+     - Dummies
+     - Ring
+     - Area (um2)
+   * - res_xhpo_1p41_s6_d
+     - 1.41 x 1.4
+     - 6 in series
+     - 1
+     - row taps
+     - 122.7
+   * - res_xhpo_1p41_par4
+     - 1.41 x 2
+     - 4 in parallel
+     - 0
+     - row taps
+     - 75.0
+   * - res_xhpo_1p41_s2_ptap
+     - 1.41 x 2
+     - 2 in series
+     - 0
+     - ptap
+     - 60.0
+   * - res_xhpo_0p35_s5_d_mid_ptap
+     - 0.35 x 3
+     - 5 in series, MID after segment 2
+     - 1
+     - ptap
+     - 92.7
+   * - res_xhpo_0p35_par3_d
+     - 0.35 x 0.51
+     - 3 in parallel
+     - 1
+     - row taps
+     - 39.4
+   * - res_xhpo_5p73_s2_d
+     - 5.73 x 1
+     - 2 in series
+     - 1
+     - row taps
+     - 180.7
+   * - spec_resarray
+     - 0.35 x 5
+     - 6 in series
+     - 1
+     - row taps
+     - 94.5
+
 The gallery's own row is the extracted 1:4 mirror ``mir_nlvt_1to4_cc_d1``
 (``nfet_01v8_lvt``, W 2 um, L 1 um). The bench ``benches/mirror_ratio.sp``
 forces OUT to the diode's voltage and reads output over input current with
@@ -264,6 +378,57 @@ extraction (parasitics "c"), so the ratio is four to the fifth digit. The row
 guards against a wrong finger count or a broken diode connection, not
 against mismatch.
 
+The second row, ``resarray_ratio``, holds the extracted
+``res_xhpo_1p41_s6_d`` against the kit. Its six 1.4 um segments in series
+come to about the RCV-1 load. ``benches/resarray_ratio.sp`` puts 0.1 V
+across the array and across six of the kit's
+``sky130_fd_pr__res_xhigh_po_1p41`` with l = 1.4 um in series, body on 0,
+and reads each resistance as voltage over current. The row asks for a ratio
+of 0.99 to 1.01.
+
+.. list-table:: Resistor array from ``signoff run signoff/primitives.toml`` on commit cfa0586
+   :header-rows: 1
+
+   * - Corner
+     - Array (Ohm)
+     - Kit chain (Ohm)
+     - Ratio
+   * - tt
+     - 12698.9
+     - 12699.0
+     - 0.999996
+   * - ss_cold
+     - 14559.4
+     - 14559.5
+     - 0.999996
+   * - ff_hot
+     - 10691.5
+     - 10691.5
+     - 0.999996
+
+A hand calculation from the kit's files gives the tt value.
+
+- The sheet resistance is 2000 Ohm per square,
+  ``sw_sky130_fd_pr__res_xhigh_po_rs`` in
+  ``libs.tech/combined/continuous/parameters_res_nom.spice``.
+- The subcircuit ``sky130_fd_pr__res_xhigh_po`` in
+  ``libs.tech/combined/continuous/models_resistors.spice`` makes the body
+  Rs (l - 0.0592) / (w - 0.056), 1980.5 Ohm, and each terminal
+  188.2 / (w - 0.056 + 1.41), 68.1 Ohm.
+- Six segments give 6 x (1980.5 + 2 x 68.1) = 12700 Ohm. The bench reads
+  0.01 % less, from the terminals' temperature coefficient between 25 C and
+  27 C and from the voltage coefficient.
+
+The ss_cold and ff_hot values follow from the sheet resistance of 2300 and
+1700 Ohm per square and the terminal factor of 1.125 and 0.875 in the kit's
+high and low resistor files, with the terminals' temperature coefficient.
+ngspice leaves out the body's coefficient (see the architecture's note on
+the resistor), so these values hold process spread only in the body. Magic
+writes some strips with r0 and r1 the other way round, and the model's
+substrate term reads the voltage at r1, which moves the ratio in the sixth
+digit. The row catches a wrong extracted length or width, a missing or
+extra segment and a dummy on a signal net. It does not see wire resistance.
+
 The fault ``tests/faults/mirror_short_output.patch`` drops one output finger
 from the common-centroid mirror in layout and schematic alike. LVS still
 matches, and the ratio row must fail.
@@ -275,4 +440,6 @@ Limits of what is checked
   row sees no stress effect of the island cuts. It measures the wiring and
   the geometry of the fingers only.
 - The primitives are not simulated with mismatch.
+- The resistor row runs without the body's temperature coefficient, as
+  ngspice does with the kit's model.
 - Antenna rules are not run.
