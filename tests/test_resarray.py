@@ -158,6 +158,14 @@ def test_id_layer_spans_the_body_and_ends_on_the_slots(tmp_path):
     assert {c.bottom for c in cuts if c.bottom >= body.top} == {body.top}
 
 
+def test_urpm_widens_to_its_least_width_only_when_short(tmp_path):
+    one = ResArray(segments=1, dummies=False, name="one").write(tmp_path)
+    assert region(one, "urpm").bbox().width() == 1270
+    wide = ResArray("res_xhigh_po", 1.41, 1.0, 2, dummies=False, name="wide").write(tmp_path)
+    poly = region(wide, "poly").interacting(region(wide, "polyres")).bbox()
+    assert region(wide, "urpm").bbox().width() == poly.width() + 400
+
+
 def test_shortest_body_is_magics_not_the_generators():
     ResArray(length=0.51)
     with pytest.raises(ValueError, match=r"length = 0\.505 um is below the shortest res_xhigh_po body, 0\.51 um"):
