@@ -1,4 +1,4 @@
-from cabix.primitive import DiffPair, GuardRing, MimArray, Mirror
+from cabix.primitive import DiffPair, GuardRing, MimArray, Mirror, ResArray
 
 # GALLERY
 # Each entry spans part of the primitives' parameters; signoff/primitives.toml lists the same names.
@@ -37,11 +37,20 @@ GALLERY = {
     "mim_6_3x2_d": lambda: MimArray("cap_mim_m3_1", 6, (3.0, 2.0), dummies=True),
     "mim_16_2p5x2p5": lambda: MimArray("cap_mim_m3_1", 16, (2.5, 2.5)),
     "mim_16_5x5_d": lambda: MimArray("cap_mim_m3_1", 16, (5.0, 5.0), dummies=True),
+    "res_xhpo_1p41_s6_d": lambda: ResArray("res_xhigh_po", 1.41, 1.4, 6, dummies=True),
+    "res_xhpo_1p41_par4": lambda: ResArray("res_xhigh_po", 1.41, 2.0, 4, dummies=False, connect="parallel"),
+    "res_xhpo_1p41_s2_ptap": lambda: GuardRing(
+        ResArray("res_xhigh_po", 1.41, 2.0, 2, dummies=False, taps=False), "ptap"),
+    "res_xhpo_0p35_s5_d_mid_ptap": lambda: GuardRing(
+        ResArray("res_xhigh_po", 0.35, 3.0, 5, dummies=True, points={"MID": 2}, taps=False), "ptap"),
+    "res_xhpo_0p35_par3_d": lambda: ResArray("res_xhigh_po", 0.35, 0.51, 3, dummies=True, connect="parallel"),
+    "res_xhpo_5p73_s2_d": lambda: ResArray("res_xhigh_po", 5.73, 1.0, 2, dummies=True),
 
     # The specification's calls exactly as typed
     "spec_diffpair": lambda: DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
     "spec_mirror": lambda: Mirror(ratio=(1,4), pattern='common_centroid'),
     "spec_mimarray": lambda: MimArray('cap_mim_m3_1', units=16),
+    "spec_resarray": lambda: ResArray('res_xhigh_po', segments=6, dummies=True),
     "spec_ring_ptap": lambda: GuardRing(kind='ptap'),
     "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
     "spec_ring_deep_nwell": lambda: GuardRing(kind='deep_nwell'),
