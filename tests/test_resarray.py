@@ -56,11 +56,11 @@ def test_parallel_spice_has_every_strip_between_the_ends():
 def test_device_record_matches_the_kit_symbol():
     device = ResArray("res_xhigh_po", 2.85, 1.0, 2).devices[0]
     assert device.symbol == "sky130_fd_pr/res_xhigh_po_2p85.sym"
-    assert device.pins == {"P": "P", "M": "n1", "B": "B"}
+    assert device.pins == {"M": "P", "P": "n1", "B": "B"}
     assert device.props == {"L": "1", "mult": "1", "model": "res_xhigh_po_2p85"}
     kit = sky130.kit_root() / "libs.tech" / "xschem" / device.symbol
     names = re.findall(r"^B 5 .*\{name=(\w+)", kit.read_text(), re.M)
-    assert sorted(names) == sorted(device.pins)
+    assert names == list(device.pins)
 
 
 # CONNECTIVITY READ BACK FROM THE GDS

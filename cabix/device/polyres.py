@@ -22,9 +22,10 @@ class PolyResistor:
     def symbol(self):
         return f"sky130_fd_pr/{self.model.removeprefix('sky130_fd_pr__')}.sym"
 
+    # The kit's symbol lists M before P, so xschem writes M's net as r0
     @property
     def pins(self):
-        return {"P": self.r0, "M": self.r1, "B": self.body}
+        return {"M": self.r0, "P": self.r1, "B": self.body}
 
     @property
     def props(self):
