@@ -783,4 +783,9 @@ Limits of what is checked
   met4 on the top plates as coupling to met3.
 - The resistor row runs without the body's temperature coefficient, as
   ngspice does with the kit's model.
+- A ring drawn with no cell inside holds no device, and signoff's LVS fails
+  every cell whose schematic holds none. The three such gallery rings stand
+  open on signoff/pending with a ``tool:`` reason. Their DRC and extraction
+  pass, and ``test_empty_ring_is_one_net_on_its_port`` checks in the GDS that
+  each ring is closed and carries its port's label.
 - Antenna rules are not run.
