@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from cabix import gallery
+from cabix import check, gallery
 
 
 def main(argv=None):
@@ -10,16 +10,23 @@ def main(argv=None):
 
     draw = commands.add_parser("gallery", help="draw the primitive gallery: GDS, SPICE and xschem symbol per cell")
     draw.add_argument("--out", default="build/gallery")
+    draw.add_argument("--checked", action="store_true", help="only the cells that make check holds to the rules")
     draw.add_argument("names", nargs="*")
+
+    rows = commands.add_parser("check", help="check every marked row of a GDS: centroids, dummies and guard ring")
+    rows.add_argument("gds", nargs="+")
 
     args = parser.parse_args(argv)
     if args.command == "gallery":
         try:
-            for path in gallery.write_all(args.out, args.names or None):
+            names = gallery.CHECKED if args.checked else args.names or None
+            for path in gallery.write_all(args.out, names):
                 print(path)
         except (KeyError, ValueError) as error:
             print(f"cabix gallery: {error}", file=sys.stderr)
             return 1
+    if args.command == "check":
+        return check.run(args.gds)
     return 0
 
 

@@ -6,9 +6,9 @@ import klayout.db as db
 import pytest
 
 from cabix import gallery
+from cabix.check.layout import read, region, texts
 from cabix.primitive import DiffPair, GuardRing, Mirror
 from cabix.primitive.mirror import mirror_pattern
-from gds_read import read, region, texts
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -1,6 +1,6 @@
 from cabix.cell import Cell, Transistor
 from cabix.device.mos import MosRow, plan_islands
-from cabix.device.via import via1
+from cabix.device.via import snap, via1
 from cabix.pdk import sky130
 from cabix.pdk.sky130 import nm, rule
 
@@ -113,7 +113,9 @@ def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
 
     full = "D" * dummies + letters + "D" * dummies
     kind = f"{primitive} {style}" if style else primitive
-    cell.marker(f"cabix {kind} pattern={full} ring={ring}", row.right // 2, (row.bottom + row.top) // 2)
+
+    # The marker stands at the centre of the row's diffusion, where cabix check looks for the row
+    cell.marker(f"cabix {kind} pattern={full} ring={ring}", snap(row.right // 2), snap(nm(w) // 2))
     cell.row = row
     cell.tracks = track_y
     cell.track_left = x1
