@@ -3,6 +3,10 @@ SHELL := bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+
+# The code of this folder, never the editable install's, which points at the folder
+# it was made in. signoff plants a fault in a copy and runs make check there.
+CABIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m cabix.cli
 CONFIGS := primitives rx_tile
 
 .PHONY: all env gallery test pytest check signoff $(addprefix signoff-,$(CONFIGS)) clean
@@ -28,10 +32,13 @@ gallery: env
 	$(call timed,gallery,$(BIN)/cabix gallery --out build/gallery >/dev/null)
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest check signoff
 
 pytest: gallery
 	$(call timed,pytest,$(BIN)/python -m pytest -q)
+
+check: env
+	$(call timed,check,rm -rf build/check && $(CABIX) gallery --checked --out build/check >/dev/null && $(CABIX) check build/check/*.gds)
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 

@@ -33,6 +33,17 @@ GALLERY = {
     "spec_ring_nwell": lambda: GuardRing(kind='nwell'),
 }
 
+# CHECKED CELLS
+# make check holds these to every rule of cabix check: the pairs with dummies in a
+# ring and the common-centroid mirrors in a ring. test_checked_cells_are_every_cell_of_their_kind
+# keeps the list whole, and a fault that redraws one of them keeps it listed by name.
+CHECKED = (
+    "dp_nlvt_abba_d2_ptap",
+    "dp_nvt_abba_d1_lmin",
+    "dp_plvt_abba_ptap",
+    "mir_n_1to2_cc_ptap",
+)
+
 
 def build(name):
     cell = GALLERY[name]()
