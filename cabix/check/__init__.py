@@ -6,8 +6,10 @@ from cabix.check.rows import Row, check_file
 __all__ = ["CheckError", "Drawing", "Row", "check_file", "run"]
 
 
-def run(paths, out=sys.stdout, err=sys.stderr):
+def run(paths, out=None, err=None):
     """Print one line per marked row; 0 when every row passes, 1 when one fails, 2 on an error."""
+    out = out or sys.stdout
+    err = err or sys.stderr
     status = 0
     for path in paths:
         try:

@@ -65,6 +65,8 @@ class Drawing:
             self.layout.read(str(self.path))
         except RuntimeError as error:
             raise CheckError(f"{self.path}: unreadable GDS ({str(error).splitlines()[0]})") from None
+        if abs(self.layout.dbu - 0.001) > 1e-9:
+            raise CheckError(f"{self.path}: database unit {self.layout.dbu:g} um, the check reads 0.001 um")
         tops = self.layout.top_cells()
         if len(tops) != 1:
             raise CheckError(f"{self.path}: {len(tops)} top cells, the check reads one")
@@ -98,8 +100,9 @@ class Drawing:
         layout, top = self.layout, self.top
 
         # The substrate is a frame around everything, less the deep n-wells
+        around = top.bbox().enlarged(1000, 1000)
         frame = layout.insert_layer(db.LayerInfo("frame"))
-        top.shapes(frame).insert(top.bbox().enlarged(1000, 1000))
+        top.shapes(frame).insert(around)
 
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
@@ -108,17 +111,16 @@ class Drawing:
                  + tuple(n for n in STACK if n in LAYERS)}
         outer = l2n.make_layer(frame, "frame")
 
-        derived = {
-            "sd": layer["diff"] - layer["poly"],
-            "ptap": (layer["tap"] & layer["psdm"]) - layer["nwell"],
-            "ntap": layer["tap"] & layer["nsdm"] & layer["nwell"],
-            "substrate": outer - layer["dnwell"],
-            "pwell": layer["dnwell"] - layer["nwell"],
-        }
+        derived = derive(layer, outer)
         for name, region in derived.items():
             l2n.register(region, name)
         layer.update(derived)
         self.conductors = layer
+
+        # Flat copies of the same layers, to tell whether a point lies on one
+        flat = {name: self.region(name) for name in layer if name in LAYERS}
+        flat.update(derive(flat, db.Region(around)))
+        self.flat = flat
 
         for name in ("sd", "poly", "ptap", "ntap", "substrate", "pwell", "nwell", "dnwell"):
             l2n.connect(layer[name])
@@ -144,8 +146,19 @@ class Drawing:
         names = Counter(net.expanded_name() for net in circuit.each_net()) if circuit else Counter()
         self._names = names
 
+    def covers(self, name, x, y):
+        point = db.Point(x, y)
+        near = self.flat[name].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        return any(polygon.inside(point) for polygon in near.each())
+
     def net(self, name, x, y):
-        """Name of the net on a conductor at (x, y) nm, or None where it has no shape."""
+        """Name of the net on a conductor at (x, y) nm, or None where it has no shape.
+
+        KLayout's probe also answers from the layers connected to the one
+        probed, so the point is first tested against the layer itself.
+        """
+        if not self.covers(name, x, y):
+            return None
         found = self.l2n.probe_net(self.conductors[name], db.Point(x, y))
         if found is None:
             return None
@@ -178,6 +191,17 @@ class Drawing:
 
     def fingers(self):
         return sorted((self.finger(g) for g in self.gates()), key=lambda f: (f.box.left, f.box.bottom))
+
+
+def derive(layer, frame):
+    """Source and drain, taps, substrate and isolated p-well from the drawn layers."""
+    return {
+        "sd": layer["diff"] - layer["poly"],
+        "ptap": (layer["tap"] & layer["psdm"]) - layer["nwell"],
+        "ntap": layer["tap"] & layer["nsdm"] & layer["nwell"],
+        "substrate": frame - layer["dnwell"],
+        "pwell": layer["dnwell"] - layer["nwell"],
+    }
 
 
 def read(path):
