@@ -4,8 +4,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 
-# The code of this folder, never the editable install's, which points at the folder
-# it was made in. signoff plants a fault in a copy and runs make check there.
+# The code beside this Makefile, whichever folder the editable install in .venv names.
+# signoff plants each fault in a copy of the project and runs make check there.
 CABIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m cabix.cli
 CONFIGS := primitives rx_tile
 

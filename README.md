@@ -6,7 +6,8 @@ Layout primitives for SKY130 drawn with klayout.db on our own device rows, each 
 
 ```
 make        # Python environment in .venv, then every gallery cell into build/gallery
-make test   # pytest, then signoff run on every configuration in signoff/
+make check  # cabix check on the gallery's ringed pairs and common-centroid mirrors
+make test   # pytest, make check, then signoff run on every configuration in signoff/
 ```
 
 `make test` is the test command that CI runs.
