@@ -32,6 +32,8 @@ A primitive is one finger row of one device.
 - Every row carries a text label on layer 200/0 that names the primitive, the
   finger pattern read left to right with dummies as D, and the guard ring the
   row requires, for example ``cabix DiffPair pattern=DDABBADD ring=ptap``.
+  The label stands at the centre of the row's diffusion, halfway along the
+  row and at half the finger width, where ``cabix check`` looks for the row.
 
 Sizes are checked before anything is drawn. The model bins of W per finger
 and L come from the kit's model file, so a size that ngspice would refuse
@@ -268,6 +270,202 @@ The fault ``tests/faults/mirror_short_output.patch`` drops one output finger
 from the common-centroid mirror in layout and schematic alike. LVS still
 matches, and the ratio row must fail.
 
+GDS check
+---------
+
+``cabix check GDS...`` reads each GDS alone and judges every row that
+carries a marker. It uses the shapes and the pin labels only, never what the
+generator knew. The GDS is flattened and KLayout traces its nets through
+diffusion, poly, taps, wells and the metal stack.
+
+Finding the row
+~~~~~~~~~~~~~~~
+
+- The diffusion islands that cross the marker's horizontal line are chained
+  left to right while neighbours stand no more than 0.30 um apart
+  (difftap.15a, the wider of our two island spacings). The chain that holds
+  the marker is the row.
+- The gates of the row (diffusion under poly) are its fingers, left to right.
+  Their count must equal the length of the marker's pattern.
+- Each finger has a gate net, a net on each side and a body net. The body is
+  the n-well under a PMOS gate, and under an NMOS gate the p-well inside a
+  deep n-well or else the substrate. A p+ tap (tap under psdm, outside
+  n-well) joins the substrate or p-well, and an n+ tap (tap under nsdm, in
+  n-well) joins the n-well.
+- A finger whose gate and both sides are on its body is a dummy, D.
+- A DiffPair's A and B are its two gate nets, taken from the first fingers
+  that the marker calls A and B. A Mirror's A is a finger with a side on its
+  own gate net (the diode, drain on IN), and B every other finger on that
+  gate net. Any other finger reads ``?``.
+- A ResArray row is the run of pattern-many poly strips that cross the
+  marker's line, centred on the marker. ResArray draws its strips side by
+  side and puts its marker at their centre for this.
+
+Rules
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Rows
+     - Passes when
+   * - symmetry
+     - DiffPair, Mirror ``common_centroid``
+     - the A and B gate centroids, each finger weighted by its width, are less
+       than one 5 nm grid step apart in x and in y
+   * - pattern
+     - DiffPair, Mirror
+     - every finger that the marker calls A or B reads so
+   * - dummies
+     - DiffPair
+     - at least one dummy stands at each end
+   * - dummies
+     - DiffPair, Mirror
+     - every finger that the marker calls D is a dummy
+   * - ring
+     - every row whose marker names a ring
+     - a closed ring of that kind encloses all of the row's diffusion (the
+       strips of a ResArray)
+
+An interdigitated Mirror is not held to a centroid. The ring kinds are read
+from the geometry.
+
+- ptap is a closed ring of p+ tap outside n-well.
+- nwell is a closed ring of n+ tap inside n-well.
+- deep_nwell is deep n-well (64/18) under the whole row, a closed n-well ring
+  around the row that covers the deep n-well's edge all the way round, a
+  closed ring of n+ tap inside that n-well ring, and a closed ring of p+ tap
+  inside its opening.
+
+A ring with a gap has no hole, so it is not closed. ``ring=none`` asks for
+no ring.
+
+Output
+~~~~~~
+
+One line per marked row, for example::
+
+   build/check/dp_nlvt_abba_d2_ptap.gds  "cabix DiffPair pattern=DDABBADD ring=ptap"  reads=DDABBADD  A=(3225.0, 1000.0) B=(3225.0, 1000.0) B-A=(0.0, 0.0) nm  dummies=2/2  enclosing=ptap  pass
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - path and marker
+     - the GDS as given and the marker's text
+   * - reads
+     - the row as the geometry reads it, D, A, B or ``?`` per finger
+   * - A, B, B-A
+     - gate centroids and their difference in nm, in the GDS's coordinates,
+       with ``(not held)`` after an interdigitated Mirror
+   * - dummies
+     - dummies found at the left and right ends
+   * - strips
+     - a ResArray row's strip count, in place of the three fields above
+   * - enclosing
+     - the closed rings found around the row: deep_nwell, ptap, nwell,
+       nwell+ptap or none
+   * - verdict
+     - ``pass``, or ``FAIL`` and the failing rules, some with a detail
+
+The exit status is 0 when every row passes, 1 when a row fails and 2 on an
+error. An error is printed with its message and never counts as a pass.
+
+- For a file, a missing file, a file without a GDS header, an unreadable
+  GDS, a database unit other than 1 nm, more than one top cell, or no
+  marker on layer 200/0.
+- For a row, printed as ``ERROR`` on its line, a garbled marker (unknown
+  primitive, style or ring, letters other than A, B and D (R and D in a ResArray), dummies
+  inside the pattern), no row at the marker, a finger count unlike the
+  pattern's, a gate that is not a rectangle, a gate without diffusion on both
+  sides, or fewer strips than a ResArray pattern.
+
+make check
+~~~~~~~~~~
+
+``make check`` draws the cells named by ``gallery.CHECKED`` into build/check
+and runs ``cabix check`` on them. It is a step of ``make test``, between
+pytest and sign-off. The list holds every pair with dummies in a ring and
+every common-centroid mirror in a ring, and
+``test_checked_cells_are_every_cell_of_their_kind`` fails when a new gallery
+cell of that kind is missing from it. ``dp_nlvt_aba_bab_nwell`` stays out,
+since ABABAB has three fingers a side and can't hold a common centroid.
+``cabix check`` fails it on symmetry.
+
+The list names cells rather than picking them by what they draw, because
+both faults below redraw a listed cell so that it no longer looks like one of
+its kind. ``make check`` runs ``python -m cabix.cli`` with PYTHONPATH set to
+its own folder, so it checks the code beside the Makefile even where the
+editable install in .venv names another folder.
+
+.. list-table:: ``make check`` on commit f5f5b7c
+   :header-rows: 1
+
+   * - Cell
+     - reads
+     - B-A (nm)
+     - Dummies
+     - Enclosing
+     - Verdict
+   * - dp_nlvt_abba_d2_ptap
+     - DDABBADD
+     - (0.0, 0.0)
+     - 2/2
+     - ptap
+     - pass
+   * - dp_nvt_abba_d1_lmin
+     - DABBAD
+     - (0.0, 0.0)
+     - 1/1
+     - ptap
+     - pass
+   * - dp_plvt_abba_ptap
+     - DABBAD
+     - (0.0, 0.0)
+     - 1/1
+     - ptap
+     - pass
+   * - mir_n_1to2_cc_ptap
+     - DBABD
+     - (0.0, 0.0)
+     - 1/1
+     - ptap
+     - pass
+
+Two faults in ``signoff/primitives.toml`` run ``make check`` on a copy of
+the project with the patch applied. It must pass on the clean copy and fail
+on the patched one with the given words.
+
+.. list-table:: Faults from ``signoff run signoff/primitives.toml --only faults`` on commit f5f5b7c
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - make check prints
+   * - pair_abab
+     - ``dp_nlvt_abba_d2_ptap`` drawn ABAB with no dummies
+     - ``FAIL symmetry, dummies`` (B-A 630 nm, dummies 0/0)
+   * - ring_removed
+     - ``dp_plvt_abba_ptap`` drawn without its ptap ring, its marker still
+       asking for one
+     - ``FAIL ring (marker asks ptap)``
+
+Both were caught.
+
+What was run
+~~~~~~~~~~~~
+
+``tests/test_check.py`` covers each rule from GDS drawn in the test and
+edited with klayout.db. It holds rings present, cut by a 5 nm slot and absent
+for ptap and nwell, centroids one grid step apart in both orders in x and y,
+and differences under one step that pass. It also checks a hand-worked ABAB
+whose centroids lie one finger pitch (780 nm) apart, dummies off the body at
+either end, and each error above. deep_nwell and ResArray rows are checked
+only on GDS that the test draws, since neither primitive is built on this
+branch.
+
 Limits of what is checked
 -------------------------
 
@@ -276,3 +474,5 @@ Limits of what is checked
   the geometry of the fingers only.
 - The primitives are not simulated with mismatch.
 - Antenna rules are not run.
+- ``cabix check`` traces rows that run left to right only. A row rotated by
+  90 degrees can't be traced and is an error.
