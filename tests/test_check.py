@@ -8,6 +8,7 @@ from cabix.cell import Cell
 from cabix.check import check_file
 from cabix.check.layout import read
 from cabix.check.rings import closed
+from cabix.check.rows import ends
 from cabix.cli import main
 from cabix.pdk.sky130 import LAYERS
 from cabix.primitive import DiffPair, GuardRing, Mirror
@@ -231,6 +232,11 @@ def test_dummy_with_its_gate_off_the_body_fails(tmp_path, index, dummies):
     assert f"finger {index + 1} gate off the body" in row.line()
 
 
+@pytest.mark.parametrize("read, found", [("DABBAD", (1, 1)), ("ABBADD", (0, 2)), ("DDABBA", (2, 0)), ("DDD", (3, 0))])
+def test_dummies_are_counted_from_each_end(read, found):
+    assert ends(read) == found
+
+
 def test_row_that_reads_otherwise_than_its_marker_fails(tmp_path):
     path = rewrite_marker(pair(tmp_path, "ABAB"), "pattern=DABABD", "pattern=DABBAD")
     row = one(path)
@@ -424,7 +430,9 @@ def test_finger_count_unlike_the_marker_is_an_error(tmp_path):
     ("cabix DiffPair pattern=DADBBD ring=ptap", "with dummies D only at the ends"),
     ("cabix DiffPair pattern=DAAD ring=ptap", "needs A and B fingers"),
     ("cabix DiffPair pattern=DABBAD ring=deep", "ring deep is not one of"),
-    ("cabix Mirror spiral pattern=DABBAD ring=ptap", "Mirror has no style spiral"),
+    ("cabix Mirror spiral pattern=DABBAD ring=ptap", "Mirror takes style common_centroid or interdigitated, not spiral"),
+    ("cabix Mirror pattern=DABBAD ring=ptap", "interdigitated, not none"),
+    ("cabix DiffPair tight pattern=DABBAD ring=ptap", "DiffPair takes style none, not tight"),
     ("cabix Pair pattern=DABBAD ring=ptap", "no primitive Pair"),
     ("DiffPair ABBA", "garbled marker"),
 ])

@@ -41,7 +41,8 @@ def parse(text, x, y):
     if primitive not in STYLES:
         raise CheckError(f"garbled marker {text!r}: no primitive {primitive}")
     if style not in STYLES[primitive]:
-        raise CheckError(f"garbled marker {text!r}: {primitive} has no style {style}")
+        styles = " or ".join(s for s in STYLES[primitive] if s) or "none"
+        raise CheckError(f"garbled marker {text!r}: {primitive} takes style {styles}, not {style or 'none'}")
     if ring not in RINGS:
         raise CheckError(f"garbled marker {text!r}: ring {ring} is not one of {', '.join(RINGS)}")
     letters = "R" if primitive == "ResArray" else "AB"
@@ -195,9 +196,11 @@ def centroid(fingers, read, letter):
 
 
 def ends(read):
+    """Dummies at the left and right ends; a row of dummies only counts them all on the left."""
     left = len(read) - len(read.lstrip("D"))
-    right = len(read) - len(read.rstrip("D"))
-    return left, right
+    if left == len(read):
+        return left, 0
+    return left, len(read) - len(read.rstrip("D"))
 
 
 def off_body(index, finger):
@@ -218,7 +221,7 @@ def check_row(drawing, marker):
         row.a = centroid(fingers, row.reads, "A")
         row.b = centroid(fingers, row.reads, "B")
         row.held = marker.centroid_held
-        row.dummies = ends(row.reads) if len(set(row.reads)) > 1 else (len(row.reads), 0)
+        row.dummies = ends(row.reads)
 
         # Symmetry
         if row.held:
