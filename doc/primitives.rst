@@ -400,7 +400,7 @@ its kind. ``make check`` runs ``python -m cabix.cli`` with PYTHONPATH set to
 its own folder, so it checks the code beside the Makefile even where the
 editable install in .venv names another folder.
 
-.. list-table:: ``make check`` on commit f5f5b7c
+.. list-table:: ``make check`` on commit 00674c6
    :header-rows: 1
 
    * - Cell
@@ -438,7 +438,7 @@ Two faults in ``signoff/primitives.toml`` run ``make check`` on a copy of
 the project with the patch applied. It must pass on the clean copy and fail
 on the patched one with the given words.
 
-.. list-table:: Faults from ``signoff run signoff/primitives.toml --only faults`` on commit f5f5b7c
+.. list-table:: Faults from ``signoff run signoff/primitives.toml --only faults`` on commit 00674c6
    :header-rows: 1
 
    * - Fault
