@@ -2,89 +2,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from cabix.check.layout import region, texts
 from cabix.pdk.sky130 import LAYERS
 
-
-@dataclass
-class Finger:
-    x: float
-    gate: str
-    source: str
-    drain: str
-    w: float
-    l: float
-
-    @property
-    def terminals(self):
-        return {self.gate, self.source, self.drain}
-
-
-def read(path):
-    """Fingers of a drawn row, left to right, with the nets that its pin labels name.
-
-    KLayout's MOS extractor traces the cell from its GDS alone; nothing of the
-    generator's own bookkeeping is used.
-    """
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name):
-        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
-
-    diff, poly, licon, li = layer("diff"), layer("poly"), layer("licon"), layer("li")
-    mcon, met1, via, met2, tap = layer("mcon"), layer("met1"), layer("via"), layer("met2"), layer("tap")
-    met1_label = l2n.make_text_layer(layout.layer(*LAYERS["met1.pin"]), "met1_label")
-    met2_label = l2n.make_text_layer(layout.layer(*LAYERS["met2.pin"]), "met2_label")
-
-    gate = diff & poly
-    sd = diff - poly
-    extractor = db.DeviceExtractorMOS3Transistor("MOS")
-    l2n.extract_devices(extractor, {"SD": sd, "G": gate, "P": poly})
-
-    for a, b in ((sd, licon), (poly, licon), (tap, licon), (licon, li), (li, mcon),
-                 (mcon, met1), (met1, via), (via, met2)):
-        l2n.connect(a, b)
-    for conductor in (sd, poly, tap, li, met1, met2):
-        l2n.connect(conductor)
-    l2n.connect(met1, met1_label)
-    l2n.connect(met2, met2_label)
-    l2n.extract_netlist()
-
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    fingers = []
-    for device in circuit.each_device():
-        box = device.trans.disp
-        names = [device.net_for_terminal(t).expanded_name() if device.net_for_terminal(t) else ""
-                 for t in (0, 1, 2)]
-        source, gate_net, drain = names
-        fingers.append(Finger(box.x, gate_net, source, drain,
-                              device.parameter("W"), device.parameter("L")))
-    fingers.sort(key=lambda f: f.x)
-    return fingers
-
-
-def region(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    shapes = db.Region()
-    shapes.insert(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    return shapes
-
-
-def texts(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    found = []
-    shapes = top.begin_shapes_rec(layout.layer(*LAYERS[name]))
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            found.append(shapes.shape().text.string)
-        shapes.next()
-    return found
+__all__ = ["read_resistors", "region", "texts"]
 
 
 @dataclass
