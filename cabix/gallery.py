@@ -58,13 +58,19 @@ GALLERY = {
 
 # CHECKED CELLS
 # make check holds these to every rule of cabix check: the pairs with dummies in a
-# ring and the common-centroid mirrors in a ring. test_checked_cells_are_every_cell_of_their_kind
-# keeps the list whole, and a fault that redraws one of them keeps it listed by name.
+# ring, the common-centroid mirrors in a ring and the resistor arrays in a ring.
+# test_checked_cells_are_every_cell_of_their_kind keeps the list whole, and a fault
+# that redraws one of them keeps it listed by name.
 CHECKED = (
     "dp_nlvt_abba_d2_ptap",
     "dp_nvt_abba_d1_lmin",
     "dp_plvt_abba_ptap",
     "mir_n_1to2_cc_ptap",
+    "dp_nlvt_abba_d2_dnw",
+    "mir_nlvt_1to4_cc_d1_dnw",
+    "dp_nvt_abba_d1_dnw",
+    "res_xhpo_1p41_s2_ptap",
+    "res_xhpo_0p35_s5_d_mid_ptap",
 )
 
 

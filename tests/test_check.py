@@ -497,7 +497,7 @@ def test_exit_status_and_one_line_per_row(tmp_path, capsys):
 
 # GALLERY
 def test_checked_cells_are_every_cell_of_their_kind(tmp_path):
-    """Pairs with dummies and mirrors with a common centroid, in a closed ring.
+    """Pairs with dummies, mirrors with a common centroid and resistor arrays, in a closed ring.
 
     A pair with an odd finger count per side can't hold a common centroid, so
     dp_nlvt_aba_bab_nwell is left out of make check.
@@ -511,7 +511,8 @@ def test_checked_cells_are_every_cell_of_their_kind(tmp_path):
         pattern = row.marker.split("pattern=")[1].split()[0]
         pair = "DiffPair" in row.marker and "D" in pattern and pattern.count("A") % 2 == 0
         mirror = "common_centroid" in row.marker
-        kind = (pair or mirror) and bool(row.found)
+        resistors = "ResArray" in row.marker
+        kind = (pair or mirror or resistors) and bool(row.found)
         assert kind == (name in gallery.CHECKED), name
         if kind:
             assert row.passed, row.line()
