@@ -889,8 +889,8 @@ make check
 
 ``make check`` draws the cells named by ``gallery.CHECKED`` into build/check
 and runs ``cabix check`` on them. It is a step of ``make test``, between
-pytest and sign-off. The list holds every pair with dummies in a ring and
-every common-centroid mirror in a ring, and
+pytest and sign-off. The list holds every pair with dummies in a ring,
+every common-centroid mirror in a ring and every resistor array in a ring, and
 ``test_checked_cells_are_every_cell_of_their_kind`` fails when a new gallery
 cell of that kind is missing from it. ``dp_nlvt_aba_bab_nwell`` stays out,
 since ABABAB has three fingers a side and can't hold a common centroid.
@@ -902,7 +902,7 @@ its kind. ``make check`` runs ``python -m cabix.cli`` with PYTHONPATH set to
 its own folder, so it checks the code beside the Makefile even where the
 editable install in .venv names another folder.
 
-.. list-table:: ``make check`` on commit 00674c6
+.. list-table:: ``make check`` on commit 7cb161c
    :header-rows: 1
 
    * - Cell
@@ -911,11 +911,23 @@ editable install in .venv names another folder.
      - Dummies
      - Enclosing
      - Verdict
+   * - dp_nlvt_abba_d2_dnw
+     - DDABBADD
+     - (0.0, 0.0)
+     - 2/2
+     - deep_nwell
+     - pass
    * - dp_nlvt_abba_d2_ptap
      - DDABBADD
      - (0.0, 0.0)
      - 2/2
      - ptap
+     - pass
+   * - dp_nvt_abba_d1_dnw
+     - DABBAD
+     - (0.0, 0.0)
+     - 1/1
+     - deep_nwell
      - pass
    * - dp_nvt_abba_d1_lmin
      - DABBAD
@@ -933,6 +945,24 @@ editable install in .venv names another folder.
      - DBABD
      - (0.0, 0.0)
      - 1/1
+     - ptap
+     - pass
+   * - mir_nlvt_1to4_cc_d1_dnw
+     - DBBABBD
+     - (0.0, 0.0)
+     - 1/1
+     - deep_nwell
+     - pass
+   * - res_xhpo_0p35_s5_d_mid_ptap
+     - 7 strips
+     -
+     -
+     - ptap
+     - pass
+   * - res_xhpo_1p41_s2_ptap
+     - 2 strips
+     -
+     -
      - ptap
      - pass
 
@@ -964,9 +994,9 @@ edited with klayout.db. It holds rings present, cut by a 5 nm slot and absent
 for ptap and nwell, centroids one grid step apart in both orders in x and y,
 and differences under one step that pass. It also checks a hand-worked ABAB
 whose centroids lie one finger pitch (780 nm) apart, dummies off the body at
-either end, and each error above. deep_nwell and ResArray rows are checked
-only on GDS that the test draws, since neither primitive is built on this
-branch.
+either end, and each error above. The deep_nwell rings present, cut and
+absent, and ResArray rows, are tested on GDS that the test draws. ``make
+check`` runs the gallery's own deep_nwell and ResArray cells.
 
 Limits of what is checked
 -------------------------
