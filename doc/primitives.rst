@@ -772,6 +772,14 @@ the met4 and via3 over the whole plate, as the kit's own PCell draws it and as
 the kit's older model (``libs.ref/sky130_fd_pr/spice``) assumes for its via3
 resistance, rather than thin the met4 for the extraction's sake.
 
+Until the extraction shields met3 under the plates, a test of our own stands
+in for the row. ``test_wiring_outside_the_plates_stays_within_the_ratio_row``
+takes the met4 of ``spec_mimarray`` that lies outside the plates and over
+met3, 25.2 um2 with 98.4 um of edge, and prices it with the tech file's
+met4-to-met3 area and edge coefficients at 9.1 fF. Against the model's
+848.7 fF that is a ratio of 1.011. It leaves out the fringe from the plates'
+own edges, so it is an estimate, not an extraction.
+
 GDS check
 ---------
 

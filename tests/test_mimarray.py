@@ -167,3 +167,29 @@ def test_bad_inputs_name_the_problem(call, message):
 def test_array_has_no_row_for_a_guard_ring():
     with pytest.raises(ValueError, match="has no device row to ring"):
         GuardRing(MimArray(units=4), "ptap")
+
+
+# STAND-IN FOR THE RATIO ROW
+# Magic counts met4 over the top plates as coupling to met3, though the plate
+# lies between them on TOP (signoff/pending, primitives:spec:mimarray_ratio).
+# This estimate counts only the met4 that lies outside the plates, with the
+# tech file's met4-to-met3 area and edge coefficients, against the row's 3 %.
+MET4_MET3_AREA = 84.03e-18
+MET4_MET3_EDGE = 70.52e-18
+MIM_AREA = 2.0e-15
+MIM_GROWTH = 0.15
+
+
+def test_wiring_outside_the_plates_stays_within_the_ratio_row(tmp_path):
+    cell = MimArray('cap_mim_m3_1', units=16)
+    gds = cell.write(tmp_path)
+    strap = region(gds, "met4") - region(gds, "capm")
+    over_met3 = strap & region(gds, "met3")
+    area = over_met3.area() * 1e-6
+    edges = over_met3.edges().length() * 1e-3
+    wiring = area * MET4_MET3_AREA + edges * MET4_MET3_EDGE
+
+    w, l = 5.0, 5.0
+    units = 16 * MIM_AREA * (w + MIM_GROWTH) * (l + MIM_GROWTH)
+    assert units == pytest.approx(848.7e-15, rel=1e-3)
+    assert area > 0 and 1.0 < (units + wiring) / units < 1.03
