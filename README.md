@@ -1,12 +1,12 @@
 # cabix
 
-Layout primitives for SKY130 drawn with klayout.db on our own device rows, each with a SPICE subcircuit and an xschem symbol beside it. The primitives feed a receiver chain and a capless LDO that share one tile.
+Layout primitives for SKY130 drawn with klayout.db on our own device rows, each with a SPICE subcircuit, an xschem symbol and an xschem schematic beside it. The primitives feed a receiver chain and a capless LDO that share one tile.
 
 ## Fresh machine
 
 ```
 make        # Python environment in .venv, then every gallery cell into build/gallery
-make check  # cabix check on the gallery's ringed pairs and common-centroid mirrors
+make check  # cabix check on the gallery's ringed pairs, common-centroid mirrors and resistor arrays
 make test   # pytest, make check, then signoff run on every configuration in signoff/
 ```
 
@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 
 | Configuration | What it signs off |
 | --- | --- |
-| `signoff/primitives.toml` | the primitive gallery: DRC, LVS and extraction of every cell, and the extracted 1:4 mirror's ratio at tt, ss_cold and ff_hot |
+| `signoff/primitives.toml` | the primitive gallery: DRC, LVS and extraction of every cell, the extracted 1:4 mirror's ratio, the 6-segment resistor array and the 16-unit MIM array against the kit's own devices at tt, ss_cold and ff_hot, and the faults that `make check` must catch |
 | `signoff/rx_tile.toml` | the tile against the locked specification in `signoff/rx_tile.limits.toml` |
 
 `signoff/pending` lists every row, cell and fault of the specification that is not built or not met yet.
@@ -26,10 +26,15 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 ## Library
 
 ```python
-from cabix.primitive import DiffPair, GuardRing, Mirror
+from cabix.primitive import DiffPair, GuardRing, MimArray, Mirror, ResArray
 
-pair = GuardRing(DiffPair("pfet_01v8_lvt", w=2.0, l=0.35, nf=4, pattern="ABBA", dummies=2, taps=False), "nwell")
-pair.write("build/cells")   # pair's GDS, SPICE subcircuit and xschem symbol
+pair = GuardRing(DiffPair("nfet_01v8_lvt", w=2.0, l=0.35, nf=4, pattern="ABBA", dummies=2, taps=False, ring="deep_nwell"), "deep_nwell")
+pair.write("build/cells")   # GDS, SPICE subcircuit, xschem symbol and schematic
+
+load = ResArray("res_xhigh_po", w=1.41, length=1.4, segments=6, dummies=True)
+cap = MimArray("cap_mim_m3_1", units=16)
 ```
+
+`cabix check build/cells/*.gds` reads each GDS alone and judges every marked row for centroid symmetry, dummies and the guard ring that its marker names.
 
 The design notes are in `doc/`.
