@@ -81,13 +81,19 @@ Findings of the design review
        fails. ``load_open`` is split into a layout plant that must fail LVS
        and a schematic and layout plant that must fail the gain row, and
        ``tail_half`` halves only the output device of the RCV-2 tail mirror.
-     - Part built. The primitive tests show that a GuardRing is a closed ring
-       of tap around the cell (``test_ring_is_closed_around_the_cell``) and
-       that every DiffPair and Mirror finger row carries a marker naming the
-       primitive, its finger pattern and the ring it requires
-       (``test_marker_names_primitive_pattern_and_ring``). The ring,
-       ``load_open`` and ``tail_half`` plants are not built yet. Pending as
-       ``cabix:review:5``.
+     - Part built. Each row's marker names the ring it requires
+       (``test_marker_names_primitive_pattern_and_ring``), and ``cabix
+       check`` finds the ring in the geometry, not in the marker. Its tests
+       hold a ring present, gapped by one grid step and absent for ptap and
+       nwell (``test_closed_ring_of_the_named_kind_passes``,
+       ``test_ring_with_a_one_grid_gap_fails``, ``test_ring_absent_fails``)
+       and for deep_nwell (``test_deep_nwell_with_its_rings_passes``,
+       ``test_deep_nwell_with_a_gap_in_one_ring_fails``,
+       ``test_deep_nwell_absent_fails``). ``signoff run
+       signoff/primitives.toml --only faults`` shows ``pair_abab`` and
+       ``ring_removed`` caught by ``make check`` on gallery pairs. The same
+       plants on the tile's RCV-1 pair, ``load_open`` and ``tail_half`` are
+       not built yet. Pending as ``cabix:review:5``.
    * - 6. Sizers and LUT without a defined failure
      - major
      - Some requests have no answer and the plan did not say what happens
