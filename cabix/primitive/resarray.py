@@ -7,7 +7,7 @@ from cabix.device.tap import tap
 from cabix.device.via import via1
 from cabix.pdk import sky130
 from cabix.pdk.sky130 import nm, rule
-from cabix.primitive.row import RINGS, track_pitch
+from cabix.primitive.row import RINGS, track_pitch, track_positions
 
 CONNECTS = ("series", "parallel")
 PORTS = ("P", "M", "B")
@@ -130,14 +130,8 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
     if body_stubs:
         above.append("B")
 
-    height, track = track_pitch()
-    first_above = body + head + 400
-    first_below = -head - 400
-    track_y = {}
-    for index, net in enumerate(above):
-        track_y[("above", net)] = first_above + index * track
-    for index, net in enumerate(below):
-        track_y[("below", net)] = first_below - index * track
+    height, _ = track_pitch()
+    track_y = track_positions(above, below, body + head + 400, -head - 400)
 
     # STUBS TO TRACKS
     stub_half = nm(rule("via_size")) // 2 + nm(rule("met1_enclose_via"))

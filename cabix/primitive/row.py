@@ -16,6 +16,17 @@ def track_pitch():
     return height, height + nm(rule("met2_space"))
 
 
+def track_positions(above, below, first_above, first_below):
+    """y of each met2 track, keyed by side and net, stacked away from the row."""
+    _, pitch = track_pitch()
+    track_y = {}
+    for index, net in enumerate(above):
+        track_y[("above", net)] = first_above + index * pitch
+    for index, net in enumerate(below):
+        track_y[("below", net)] = first_below - index * pitch
+    return track_y
+
+
 def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
               dummies, taps, ring, ports, style=None):
     """Draw one finger row and route every net to a met2 track labelled as a port.
@@ -48,14 +59,8 @@ def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
     below = [net for net in below if net == source] + [net for net in below if net != source]
     straps = [net for net in below if net in above]
 
-    height, pitch = track_pitch()
-    first_above = row.top + 140 + height // 2 + 200
-    first_below = row.bottom - 400
-    track_y = {}
-    for index, net in enumerate(above):
-        track_y[("above", net)] = first_above + index * pitch
-    for index, net in enumerate(below):
-        track_y[("below", net)] = first_below - index * pitch
+    height, _ = track_pitch()
+    track_y = track_positions(above, below, row.top + 140 + height // 2 + 200, row.bottom - 400)
 
     # STUBS TO TRACKS
     stub_half = nm(rule("via_size")) // 2 + nm(rule("met1_enclose_via"))
