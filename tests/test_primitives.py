@@ -7,7 +7,7 @@ import pytest
 
 from cabix import gallery
 from cabix.check.layout import read, region, texts
-from cabix.primitive import DiffPair, GuardRing, Mirror
+from cabix.primitive import DiffPair, GuardRing, MimArray, Mirror, ResArray
 from cabix.primitive.mirror import mirror_pattern
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,8 +194,11 @@ def test_specification_calls_run_as_typed(tmp_path):
     cells = [
         DiffPair(dev='pfet_01v8_lvt', w=2.0, l=0.35, nf=8, pattern='ABBAABBA', dummies=2),
         Mirror(ratio=(1,4), pattern='common_centroid'),
+        ResArray('res_xhigh_po', segments=6, dummies=True),
+        MimArray('cap_mim_m3_1', units=16),
         GuardRing(kind='ptap'),
         GuardRing(kind='nwell'),
+        GuardRing(kind='deep_nwell'),
     ]
     for cell in cells:
         gds = cell.write(tmp_path)
