@@ -7,7 +7,42 @@ HOME, pinned to two cores::
     d=$(mktemp -d) && git clone -q . $d && cd $d
     CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
-``.ci/run`` writes the time of each step to ``build/ci-steps.txt``.
+``.ci/run`` calls ``make -k test``, the README's test command. Each step of
+the Makefile writes its time to ``build/steps.txt``, which CI prints with the
+whole run's time.
+
+Run on commit a7b14a9
+---------------------
+
+This is the primitives issue's CI. It adds ResArray, MimArray, the deep
+n-well ring, the schematic view and ``make check``. The gallery grew from 15
+to 36 cells and signs off two more rows and two more faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What runs
+     - Time
+   * - gallery
+     - the 36 gallery cells, after the Python environment
+     - 1 s
+   * - pytest
+     - 322 cases, with one xschem netlist per gallery schematic
+     - 15 s
+   * - check
+     - ``cabix check`` on the 9 checked cells
+     - 1 s
+   * - signoff-primitives
+     - ``signoff run signoff/primitives.toml``, DRC, LVS and extraction of 36
+       cells, three rows at 3 corners and three faults
+     - 29 s
+   * - signoff-rx_tile
+     - ``signoff run signoff/rx_tile.toml``, no cell drawn and no bench built
+     - 1 s
+   * - total
+     - wall time of ``make -k test``, with the Python environment
+     - 66 s
 
 Run on commit b120c71
 ---------------------
