@@ -5,7 +5,28 @@ import klayout.db as db
 from cabix.check.layout import region, texts
 from cabix.pdk.sky130 import LAYERS
 
-__all__ = ["read_resistors", "region", "texts"]
+__all__ = ["read_resistors", "region", "texts", "tracer"]
+
+
+@dataclass
+class Tracer:
+    l2n: db.LayoutToNetlist
+    layout: db.Layout
+    top: db.Cell
+
+    def layer(self, name):
+        return self.l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
+
+    def text(self, name, label):
+        return self.l2n.make_text_layer(self.layout.layer(*LAYERS[name]), label)
+
+
+def tracer(path):
+    """KLayout's net tracer on a flattened GDS, with its layers taken by our layer names."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return Tracer(db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, [])), layout, top)
 
 
 @dataclass
@@ -29,18 +50,13 @@ def read_resistors(path):
     and the poly beyond it as the terminals; nets carry the names of the pin
     labels on met1 and met2.
     """
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name):
-        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+    trace = tracer(path)
+    l2n, top, layer = trace.l2n, trace.top, trace.layer
 
     poly, polyres, licon, li = layer("poly"), layer("polyres"), layer("licon"), layer("li")
     mcon, met1, via, met2, tap = layer("mcon"), layer("met1"), layer("via"), layer("met2"), layer("tap")
-    met1_label = l2n.make_text_layer(layout.layer(*LAYERS["met1.pin"]), "met1_label")
-    met2_label = l2n.make_text_layer(layout.layer(*LAYERS["met2.pin"]), "met2_label")
+    met1_label = trace.text("met1.pin", "met1_label")
+    met2_label = trace.text("met2.pin", "met2_label")
 
     body = poly & polyres
     heads = poly - polyres

@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from cabix.pdk.sky130 import LAYERS, nm, rule
+from cabix.pdk.sky130 import nm, rule
 from cabix.primitive import DiffPair, GuardRing, Mirror
 from cabix.primitive.isolation import plan_isolation
-from gds_read import region, texts
+from gds_read import region, texts, tracer
 
 TAP = nm(rule("licon_size")) + 2 * nm(rule("diff_enclose_licon_one"))
 
@@ -24,13 +24,8 @@ def hole_of(polygon):
 
 def label_nets(gds):
     """Each pin label with the tap it reaches: 'p' for a p+ tap, 'n' for an n+ tap, or '' for none."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name):
-        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+    trace = tracer(gds)
+    l2n, top, layer = trace.l2n, trace.top, trace.layer
 
     tap, psdm, nsdm = layer("tap"), layer("psdm"), layer("nsdm")
     ptap, ntap = tap & psdm, tap & nsdm
@@ -39,7 +34,7 @@ def label_nets(gds):
     licon, li, mcon, met1, via, met2 = (layer(n) for n in ("licon", "li", "mcon", "met1", "via", "met2"))
     labels = {}
     for metal, pins in ((met1, "met1.pin"), (met2, "met2.pin")):
-        labels[pins] = l2n.make_text_layer(layout.layer(*LAYERS[pins]), pins)
+        labels[pins] = trace.text(pins, pins)
         l2n.connect(metal, labels[pins])
     for a, b in ((ptap, licon), (ntap, licon), (licon, li), (li, mcon), (mcon, met1), (met1, via), (via, met2)):
         l2n.connect(a, b)

@@ -3,10 +3,9 @@ import re
 import klayout.db as db
 import pytest
 
-from cabix.pdk.sky130 import LAYERS
 from cabix.primitive import GuardRing, MimArray
 from cabix.primitive.mimarray import array_shape
-from gds_read import region, texts
+from gds_read import region, texts, tracer
 
 
 def plate_nets(path):
@@ -15,19 +14,14 @@ def plate_nets(path):
     KLayout traces the GDS alone: via3 on capm joins the top plate to met4,
     via3 beside it joins met4 to met3.
     """
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name):
-        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+    trace = tracer(path)
+    l2n, top, layer = trace.l2n, trace.top, trace.layer
 
     capm, via3, met3, met4 = layer("capm"), layer("via3"), layer("met3"), layer("met4")
     via3_on = via3 & capm
     via3_off = via3 - capm
-    met3_label = l2n.make_text_layer(layout.layer(*LAYERS["met3.pin"]), "met3_label")
-    met4_label = l2n.make_text_layer(layout.layer(*LAYERS["met4.pin"]), "met4_label")
+    met3_label = trace.text("met3.pin", "met3_label")
+    met4_label = trace.text("met4.pin", "met4_label")
     for conductor in (capm, met3, met4):
         l2n.connect(conductor)
     for a, b in ((capm, via3_on), (via3_on, met4), (met3, via3_off), (via3_off, met4),
