@@ -7,7 +7,7 @@ from cabix.cell import Cell, Transistor
 
 
 # STAND-IN RECORDS
-# Shaped as ResArray and MimArray will write theirs, so the writer is held for those symbols now
+# Shaped as ResArray's and MimArray's records, with the mult and MF counts that those primitives never write
 @dataclass
 class Resistor:
     name: str
