@@ -2,6 +2,8 @@ import argparse
 import sys
 
 from cabix import check, gallery
+from cabix.lut import cli as lut_cli
+from cabix.size import cli as size_cli
 
 
 def main(argv=None):
@@ -16,6 +18,12 @@ def main(argv=None):
     rows = commands.add_parser("check", help="check every marked row of a GDS: centroids, dummies and guard ring")
     rows.add_argument("gds", nargs="+")
 
+    table = commands.add_parser("lut", help="sweep a device at every corner into gm/ID tables under build/lut")
+    lut_cli.add_arguments(table)
+
+    size = commands.add_parser("size", help="size a stage from the tables at every corner and write its sizes file")
+    size_cli.add_arguments(size)
+
     args = parser.parse_args(argv)
     if args.command == "gallery":
         try:
@@ -27,6 +35,10 @@ def main(argv=None):
             return 1
     if args.command == "check":
         return check.run(args.gds)
+    if args.command == "lut":
+        return lut_cli.run(args)
+    if args.command == "size":
+        return size_cli.run(args, sys.argv[1:] if argv is None else list(argv))
     return 0
 
 

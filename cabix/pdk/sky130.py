@@ -345,3 +345,94 @@ def capacitor(name):
         known = ", ".join(sorted(CAPACITORS))
         raise ValueError(f"capacitor {name!r} is not in the sky130 capacitor table; only {known} is built")
     return CAPACITORS[name]
+
+
+# MODEL DECKS
+# The same includes as the sign-off runs, so tables and benches see one model set
+PASSIVES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+
+def model_header(process, res="typical", cap="typical"):
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"process {process!r} is not one of tt, ss, ff, sf, fs")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise ValueError(f"{kind} = {value!r} is not one of typical, high, low")
+    combined = kit_root() / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise RuntimeError(f"{combined} is missing")
+    continuous = combined / "continuous"
+    files = [
+        continuous / f"parameters_fet_{process}.spice",
+        continuous / f"parameters_res_{PASSIVES[res][0]}.spice",
+        continuous / f"parameters_cap_{PASSIVES[cap][0]}.spice",
+        *(continuous / f"models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        combined / "corners" / f"{process}.spice",
+        combined / "corners" / process / "specialized_cells.spice",
+        combined / "rescap" / f"res_{PASSIVES[res][1]}__cap_{PASSIVES[cap][1]}.spice",
+        combined / "rescap" / f"res_{PASSIVES[res][1]}__cap_{PASSIVES[cap][1]}__lin.spice",
+    ]
+    lines = [f".param {name}={value}" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+        ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    lines += [f".include {path}" for path in files]
+    return "\n".join(lines) + "\n"
+
+
+def instance(name, x):
+    """Path of the BSIM4 device inside the kit's subcircuit instance x, for @...[param] reads."""
+    return f"m.{x.lower()}.m{device(name).model}"
+
+
+# XHIGH_PO TEMPERATURE COEFFICIENTS
+# ngspice drops tc1 and tc2 of a resistor whose value is an expression, which is
+# how the kit writes the xhigh_po body and heads (design review, finding 13).
+@lru_cache(maxsize=None)
+def xhigh_po_tempco():
+    path = kit_root() / "libs.tech" / "combined" / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise RuntimeError(f"model file {path} is missing")
+    text = path.read_text()
+    body = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\b.*?^\.ends", text, re.M | re.S)
+    if not body:
+        raise RuntimeError(f"sky130_fd_pr__res_xhigh_po is not defined in {path}")
+    coefficients = {}
+    for part in ("resbody", "reshead"):
+        line = re.search(rf"^\.model\s+{part}\s+r\s+(.*)$", body.group(0), re.M)
+        if not line:
+            raise RuntimeError(f"sky130_fd_pr__res_xhigh_po has no .model {part}")
+        values = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line.group(1)))
+        coefficients[part] = values
+    return coefficients
+
+
+def xhigh_po_factors(sheet, temp):
+    """Body and head factors of the kit's tc1 and tc2 at temp (C), for a body sheet resistance in Ohm/sq."""
+    coefficients = xhigh_po_tempco()
+    factors = []
+    for part in ("resbody", "reshead"):
+        values = coefficients[part]
+        tc1 = _evaluate(values["tc1"], sheet)
+        tc2 = _evaluate(values["tc2"], sheet)
+        delta = temp - float(values["tnom"])
+        factors.append(1 + tc1 * delta + tc2 * delta * delta)
+    return tuple(factors)
+
+
+def _evaluate(text, sheet):
+    expression = text.strip("{}").replace("sw_sky130_fd_pr__res_xhigh_po_rs", repr(float(sheet)))
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", expression):
+        raise RuntimeError(f"xhigh_po tempco {text!r} is not a number or a product of the sheet resistance")
+    return float(eval(expression, {"__builtins__": {}}))
+
+
+def xhigh_po_sheet(res="typical"):
+    """Body sheet resistance of xhigh_po in Ohm/sq at a passive corner, from the kit's parameter file."""
+    path = kit_root() / "libs.tech" / "combined" / "continuous" / f"parameters_res_{PASSIVES[res][0]}.spice"
+    if not path.is_file():
+        raise RuntimeError(f"parameter file {path} is missing")
+    found = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([0-9.]+)\s*\+\s*corner_factor\s*\*\s*(-?[0-9.]+)\s*\}",
+                      path.read_text())
+    if not found:
+        raise RuntimeError(f"{path} gives no xhigh_po sheet resistance")
+    return float(found.group(1)) + float(found.group(2))

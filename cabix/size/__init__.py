@@ -1,0 +1,1 @@
+STAGES = ("rcv1", "rcv2", "pass")
