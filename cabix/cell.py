@@ -1,3 +1,4 @@
+import copy
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,6 +37,10 @@ class Transistor:
     def props(self):
         return {"W": f"{self.w:g}", "L": f"{self.l:g}", "nf": "1", "mult": str(self.m),
                 "model": self.model.removeprefix("sky130_fd_pr__")}
+
+
+# Net fields of the device records: transistors, poly resistors and MIM capacitors
+TERMINALS = ("drain", "gate", "source", "body", "r0", "r1", "top", "bottom")
 
 
 @dataclass
@@ -132,6 +137,31 @@ class Cell:
                 elif shape.is_box() or shape.is_polygon() or shape.is_path():
                     self.top.shapes(target).insert(shape.polygon.transformed(trans))
                 iterator.next()
+
+    def merge(self, other, dx=0, dy=0, nets=None, prefix=""):
+        """Flatten another cell into this one at (dx, dy) nm with its devices.
+
+        Its ports join the nets that nets names, and every other net of it takes
+        the prefix. Pins are labelled only where the new net is a port here.
+        """
+        nets = nets or {}
+
+        def rename(net):
+            return nets.get(net, f"{prefix}{net}")
+
+        self.place(other, dx, dy)
+        names = [p.name for p in self.ports]
+        for port in other.ports:
+            if rename(port.name) in names:
+                for metal, (x1, y1, x2, y2) in port.shapes:
+                    self.pin(rename(port.name), metal, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+        for device in other.devices:
+            moved = copy.copy(device)
+            moved.name = f"{prefix}{device.name}"
+            for terminal in TERMINALS:
+                if hasattr(moved, terminal):
+                    setattr(moved, terminal, rename(getattr(device, terminal)))
+            self.devices.append(moved)
 
     # WRITERS
     def spice(self):

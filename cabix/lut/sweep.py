@@ -1,4 +1,5 @@
 import json
+import zipfile
 import os
 import re
 import subprocess
@@ -59,8 +60,8 @@ def junctions(w):
     return {"ad": 0.29 * w, "as": 0.29 * w, "pd": 2 * (w + 0.29), "ps": 2 * (w + 0.29)}
 
 
-def device_line(name, d, g, s, b, dev, w, l):
-    j = junctions(w)
+def device_line(name, d, g, s, b, dev, w, l, junction=None):
+    j = junction or junctions(w)
     return (f"{name} {d} {g} {s} {b} {sky130.device(dev).model} l={l:g} w={w:g} nf=1 "
             f"ad={j['ad']:.6g} as={j['as']:.6g} pd={j['pd']:.6g} ps={j['ps']:.6g}")
 
@@ -247,7 +248,7 @@ def _merge(path, dev, w, corner, axes, fresh):
                 if same:
                     for index, l in enumerate(old["l"]):
                         lengths.setdefault(float(l), {name: old[name][index] for name in QUANTITIES})
-        except (OSError, ValueError, KeyError):
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile):
             pass
     order = sorted(lengths)
     merged = {"meta": np.array(json.dumps(meta)), "l": np.array(order), "vsb": vsb, "vds": vds, "vgs": vgs}

@@ -1,4 +1,5 @@
 import json
+import zipfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -27,7 +28,7 @@ class Table:
                 self.axes = {"L": data["l"].astype(float), "VSB": data["vsb"].astype(float),
                              "VDS": data["vds"].astype(float), "VGS": data["vgs"].astype(float)}
                 self.data = {name.upper(): data[name].astype(float) for name in QUANTITIES}
-        except (OSError, ValueError, KeyError, EOFError) as error:
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise LutError(f"table file {self.path} is not a cabix table: {error}") from None
         if self.meta.get("version") != VERSION:
             raise LutError(f"table file {self.path} is of version {self.meta.get('version')}, not {VERSION}")

@@ -24,6 +24,7 @@ def add_arguments(parser):
 
 def run(args, argv):
     try:
+        common.use_netlist(args.netlist)
         return module(args.stage).run(args, argv)
     except common.NoDesignPoint as error:
         print(f"cabix size {args.stage}: {error}", file=sys.stderr)

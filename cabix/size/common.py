@@ -59,6 +59,7 @@ def add_common(parser):
     parser.add_argument("--check", nargs="?", const="all", metavar="CORNERS",
                         help="simulate the sized devices with ngspice .op and .ac at every corner, or the ones named")
     parser.add_argument("--header", help="model deck for --check in place of the kit's corner files (a sign-off header)")
+    parser.add_argument("--netlist", help="extracted netlist whose finger junctions the --check decks take")
     parser.add_argument("--jobs", type=int, help="ngspice processes at a time (default one per core)")
 
 
@@ -186,9 +187,46 @@ def header(corner, override=None):
     return sky130.model_header(corner.process, corner.res, corner.cap) + f".temp {corner.temp:g}\n"
 
 
+_JUNCTIONS = {}
+
+
+def use_netlist(path):
+    """Take each finger's drain and source junctions from an extracted netlist, keyed by device, W and L."""
+    _JUNCTIONS.clear()
+    if path is None:
+        return
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"extracted netlist {path} is missing")
+    pattern = re.compile(r"^X\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)
+    for line in path.read_text().splitlines():
+        found = pattern.match(line)
+        if not found:
+            continue
+        first, second, dev, rest = found.groups()
+        values = {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", rest)}
+        if not {"w", "l", "ad", "as", "pd", "ps"} <= set(values):
+            raise RuntimeError(f"{path}: device line {line!r} has no junction areas")
+        # Magic may write a finger with drain and source swapped
+        drain_first = re.search(r"_D[AB]$", first) is not None
+        if not drain_first and re.search(r"_D[AB]$", second) is None:
+            continue
+        side = ("ad", "pd", "as", "ps") if drain_first else ("as", "ps", "ad", "pd")
+        key = (dev, round(values["w"], 3), round(values["l"], 3))
+        _JUNCTIONS.setdefault(key, {"ad": values[side[0]], "pd": values[side[1]],
+                                    "as": values[side[2]], "ps": values[side[3]]})
+    if not _JUNCTIONS:
+        raise RuntimeError(f"extracted netlist {path} holds no finger with a drain port")
+
+
 def device(name, d, g, s, b, dev, w, l, fingers):
     """A sized device as fingers of the one-finger device that the tables hold."""
-    return sweep.device_line(name, d, g, s, b, dev, w, l) + f" m={fingers:d}"
+    junction = None
+    if _JUNCTIONS:
+        junction = _JUNCTIONS.get((dev, round(w, 3), round(l, 3)))
+        if junction is None:
+            raise RuntimeError(f"the extracted netlist holds no {dev} finger of W {w:g} um and L {l:g} um")
+    return sweep.device_line(name, d, g, s, b, dev, w, l, junction) + f" m={fingers:d}"
 
 
 def _simulate(job):
