@@ -9,7 +9,7 @@ BIN := $(VENV)/bin
 CABIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m cabix.cli
 CONFIGS := primitives rx_tile
 
-.PHONY: all env gallery test pytest check signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all env gallery blocks lut test pytest check signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: gallery
 
@@ -31,10 +31,20 @@ $(BIN)/cabix: pyproject.toml
 gallery: env
 	$(call timed,gallery,$(BIN)/cabix gallery --out build/gallery >/dev/null)
 
+blocks: env
+	$(call timed,blocks,$(BIN)/python blocks/lut_devices/layout.py --out build/blocks/lut_devices >/dev/null)
+
+# TABLES AND SIZES
+# The specification's sweep, then the sizers' examples, which sweep every table they read
+SWEEP := --dev pfet_01v8_lvt --l 0.35,0.5,1.0 --vdd 1.2
+
+lut: env
+	$(call timed,lut,$(CABIX) lut $(SWEEP) >/dev/null)
+
 # TESTS AND SIGN-OFF
 test: pytest check signoff
 
-pytest: gallery
+pytest: gallery lut
 	$(call timed,pytest,$(BIN)/python -m pytest -q)
 
 check: env
@@ -43,6 +53,7 @@ check: env
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 signoff-primitives: gallery
+signoff-rx_tile: blocks lut
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	$(call timed,signoff-$*,signoff run signoff/$*.toml | tee build/signoff-$*.txt)
