@@ -1,7 +1,6 @@
 import argparse
 import sys
 
-from cabix import check, gallery
 from cabix.lut import cli as lut_cli
 from cabix.size import cli as size_cli
 
@@ -26,6 +25,8 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     if args.command == "gallery":
+        from cabix import gallery
+
         try:
             names = gallery.CHECKED if args.checked else args.names or None
             for path in gallery.write_all(args.out, names):
@@ -34,11 +35,14 @@ def main(argv=None):
             print(f"cabix gallery: {error}", file=sys.stderr)
             return 1
     if args.command == "check":
+        from cabix import check
+
         return check.run(args.gds)
     if args.command == "lut":
         return lut_cli.run(args)
     if args.command == "size":
-        return size_cli.run(args, sys.argv[1:] if argv is None else list(argv))
+        # the sizes file names the command from the stage on
+        return size_cli.run(args, (sys.argv[1:] if argv is None else list(argv))[1:])
     return 0
 
 
