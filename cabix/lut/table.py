@@ -26,7 +26,7 @@ class Table:
                 self.meta = json.loads(str(data["meta"]))
                 self.axes = {"L": data["l"].astype(float), "VSB": data["vsb"].astype(float),
                              "VDS": data["vds"].astype(float), "VGS": data["vgs"].astype(float)}
-                self.data = {name.upper(): data[name].astype(float) for name in QUANTITIES}
+                self.data = {name.upper(): data[name] for name in QUANTITIES}
         except (OSError, ValueError, KeyError, EOFError) as error:
             raise LutError(f"table file {self.path} is not a cabix table: {error}") from None
         if self.meta.get("version") != VERSION:
@@ -72,9 +72,10 @@ class Table:
             il, tl, ib, tb = int(il), float(tl), int(ib), float(tb)
             nl, nb = min(il + 1, len(self.axes["L"]) - 1), min(ib + 1, len(self.axes["VSB"]) - 1)
             plane = {}
-            for name, values in self.data.items():
-                plane[name] = ((1 - tl) * ((1 - tb) * values[il, ib] + tb * values[il, nb])
-                               + tl * ((1 - tb) * values[nl, ib] + tb * values[nl, nb]))
+            for name, stored in self.data.items():
+                values = stored[np.ix_((il, nl), (ib, nb))].astype(float)
+                plane[name] = ((1 - tl) * ((1 - tb) * values[0, 0] + tb * values[0, 1])
+                               + tl * ((1 - tb) * values[1, 0] + tb * values[1, 1]))
             self._slices[key] = plane
         return self._slices[key]
 
