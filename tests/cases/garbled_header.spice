@@ -1,0 +1,2 @@
+this is not a model deck
+.model nokit nmos level=99 (
