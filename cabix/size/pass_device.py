@@ -310,14 +310,16 @@ def run(args, argv):
             "vgs_i1": float(step["vgs1"]), "vgs_i2": float(step["vgs2"]), "step": float(step["step"]),
             "step_half": float(step["step_half"]), "gain": gains[name],
         }
-    path = common.write_sizes(args.out or common.default_out(STAGE), STAGE, data, argv)
-    print(f"sizes: {path}")
 
     # check runs
+    # A check that can't run raises before the sizes file is written
     if checked:
         decks = {corner.name: deck(req, corner, points[corner.name], droops[corner.name], fingers,
                                    common.header(corner, args.header)) for corner in checked}
         results = common.simulate(decks, args.jobs)
         print()
         print(common.check_table(check_rows(req, points, droops, gains, fingers, results)))
+
+    path = common.write_sizes(args.out or common.default_out(STAGE), STAGE, data, argv)
+    print(f"sizes: {path}")
     return 0
