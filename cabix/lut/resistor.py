@@ -11,7 +11,7 @@ from cabix.pdk import sky130
 
 VIEWS = ("kit", "tempco")
 LENGTHS = (5.0, 15.0)
-VERSION = 1
+VERSION = 2
 
 
 def table_path(root, w, corner):
@@ -46,13 +46,16 @@ def run(job):
         raise SweepError(f"ngspice failed for {where} (log in {folder / 'res.log'})")
     totals = [float(value) for value in re.findall(r"^-0\.1/i\(v\d\) = (\S+)", text, re.M)]
     heads = _row(text, "resistance")
-    caps = _row(text, "capacitance")
+    caps = _named(text, "capacitance")
     if len(totals) != len(LENGTHS) or len(heads) != 2 * len(LENGTHS) or len(caps) != 2 * len(LENGTHS):
         raise SweepError(f"{where}: ngspice printed {len(totals)} values, {len(heads)} heads and {len(caps)} capacitors")
     head = heads[0]
     bodies = [total - 2 * head for total in totals]
     slope = (bodies[1] - bodies[0]) / (LENGTHS[1] - LENGTHS[0])
-    pair_caps = [sum(caps[2 * i:2 * i + 2]) for i in range(len(LENGTHS))]
+    # show c lists the instances in its own order, so each capacitor is placed by its name
+    pair_caps = [sum(value for device, value in caps if device.startswith(f"c.x{i}.")) for i in range(len(LENGTHS))]
+    if any(sum(device.startswith(f"c.x{i}.") for device, _ in caps) != 2 for i in range(len(LENGTHS))):
+        raise SweepError(f"{where}: ngspice printed capacitors {', '.join(device for device, _ in caps)}")
     cap_slope = (pair_caps[1] - pair_caps[0]) / (LENGTHS[1] - LENGTHS[0])
     return corner.name, {
         "version": VERSION, "w": w, "corner": corner.name, "temp": corner.temp,
@@ -68,6 +71,19 @@ def _row(text, name):
         parts = line.split()
         if parts and parts[0] == name:
             values += [float(part) for part in parts[1:]]
+    return values
+
+
+def _named(text, name):
+    """Values of one row of a show listing, each with the device named above it."""
+    values = []
+    devices = []
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == "device":
+            devices = parts[1:]
+        elif parts and parts[0] == name:
+            values += list(zip(devices, (float(part) for part in parts[1:])))
     return values
 
 
