@@ -1,7 +1,6 @@
 import argparse
 import sys
 
-from cabix import check, gallery
 from cabix.lut import cli as lut_cli
 from cabix.size import cli as size_cli
 
@@ -25,7 +24,9 @@ def main(argv=None):
     size_cli.add_arguments(size)
 
     args = parser.parse_args(argv)
+    # klayout is imported only by the commands that draw or read layout; it takes half a second
     if args.command == "gallery":
+        from cabix import gallery
         try:
             names = gallery.CHECKED if args.checked else args.names or None
             for path in gallery.write_all(args.out, names):
@@ -34,6 +35,7 @@ def main(argv=None):
             print(f"cabix gallery: {error}", file=sys.stderr)
             return 1
     if args.command == "check":
+        from cabix import check
         return check.run(args.gds)
     if args.command == "lut":
         return lut_cli.run(args)
