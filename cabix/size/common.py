@@ -141,7 +141,8 @@ def _toml_value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise ValueError(f"sizes file value {value} is not finite")
-        return repr(round(value, 9))
+        # nine significant digits, so femtofarads and microamperes keep theirs
+        return repr(float(f"{value:.9g}"))
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, (list, tuple)):
