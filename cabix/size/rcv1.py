@@ -582,6 +582,8 @@ def check_deck(req, corner, header, load, fingers, row):
         f"Vic ic 0 {req.vic:g}",
         "Vp gp ic dc 0 ac 0.5",
         "Vn gn ic dc 0 ac 0.5 180",
+        "Ip 0 op dc 0 ac 0",
+        "In 0 on dc 0 ac 0 180",
         f"Itail vdd s dc {2 * current:.6e}",
         common.device("Xm1", "d1", "gp", "s", "vdd", DEVICE, req.w, req.l, fingers),
         common.device("Xm2", "d2", "gn", "s", "vdd", DEVICE, req.w, req.l, fingers),
@@ -607,6 +609,15 @@ def check_deck(req, corner, header, load, fingers, row):
         "meas ac gain find differential at=1e6",
         "let edge = gain / sqrt(2)",
         "meas ac f3db when differential=$&edge fall=1",
+        # the output pole alone, from the admittance of the outputs with the gates held
+        "alter @vp[acmag] = 0",
+        "alter @vn[acmag] = 0",
+        "alter @ip[acmag] = 1",
+        "alter @in[acmag] = 1",
+        "ac lin 1 1e6 1e6",
+        "let admittance = 1 / v(op)",
+        "let pole = real(admittance) / (imag(admittance) / 1e6)",
+        "print pole",
         "quit",
         ".endc",
         ".end",
@@ -626,7 +637,8 @@ def check(req, args, corners, load, fingers, rows):
         row = kit[corner.name]
         for figure, kind, predicted, key in (
                 ("gain", "gain", row["gain"], "gain"), ("id1 A", "current", row["id"], "id1"),
-                ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("VOC1 V", "voltage", row["voc"], "voc1"),
+                ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["f3db"], "pole"),
+                ("VOC1 V", "voltage", row["voc"], "voc1"),
                 ("VS1 V", "voltage", row["vs1"], "vs1")):
             if key not in got:
                 raise RuntimeError(f"check run at {corner.name} printed no {key}")

@@ -1,0 +1,2 @@
+[rcv2.pair
+dev = nfet_03v3_nvt
