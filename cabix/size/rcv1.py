@@ -1,6 +1,7 @@
 import math
 import tomllib
 from dataclasses import dataclass
+from operator import itemgetter
 from pathlib import Path
 
 import numpy as np
@@ -287,10 +288,6 @@ class Candidate:
     def worst_margin(self):
         return min(row[2] for row in self.rows)
 
-    def at(self, corners):
-        return Candidate(self.gmid, self.voc, self.fingers, self.current,
-                         tuple(row for row in self.rows if row[0] in corners))
-
 
 def choose(candidates, areq):
     """The least current that holds everywhere; then the larger worst margin, fewer fingers, lower gm/ID."""
@@ -327,7 +324,7 @@ def largest_gain(candidates):
 
 
 # SWEEP
-def sweep(req, planes, load, corners, block=12, everything=False):
+def sweep(req, planes, load, corners, everything=False):
     """Design at tt over the gm/ID and VOC sweep, then each point's margins and gains at every corner and view.
 
     The current is 2 VOC / RL at tt, so it rises with VOC, and the sweep stops after
@@ -344,8 +341,8 @@ def sweep(req, planes, load, corners, block=12, everything=False):
     keys = [(corner.name, view) for corner in corners for view in VIEWS]
     names, views = [key[0] for key in keys], [key[1] for key in keys]
     candidates = []
-    # a first block of the lowest VOC values, then the rest at once
-    for start, stop in ((0, block), (block, len(vocs))):
+    # blocks of the lowest VOC values first, each twice the one before
+    for start, stop in ((0, 12), (12, 36), (36, len(vocs))):
         column = vocs[start:stop]
         if not len(column):
             continue
@@ -404,12 +401,8 @@ def failure(req, candidates, corners, sweep_info):
                 f"for {what} with VIC {req.vic:g} V and VDD {req.vdd:g} V")
 
     # the best swept point at each corner and view on its own
-    best = {}
-    for candidate in candidates:
-        for row in candidate.rows:
-            key = (row[0], row[1])
-            if key not in best or row[2] > best[key][2]:
-                best[key] = row
+    columns = zip(*{id(candidate.rows): candidate.rows for candidate in candidates}.values())
+    best = {(column[0][0], column[0][1]): max(column, key=itemgetter(2)) for column in columns}
     order = [corner.name for corner in corners]
     outside = [key for key, row in best.items() if row[4] == "outside"]
     if outside:
@@ -697,10 +690,19 @@ def size(req, corners, root=common.LUT_ROOT, jobs=None):
         return Result(lines, chosen, rows, load, None, candidates, typical)
 
     message = failure(req, candidates, corners, info)
-    local = {candidate.at({typical}): candidate for candidate in candidates}
-    best = choose(local, req.areq) or nearest(list(local), req.areq)
-    rows = evaluate(req, planes, load, corners, local[best]) if best is not None else []
-    return Result(lines, local[best] if best is not None else None, rows, load, message, candidates, typical)
+    shared = {}
+    local = []
+    for candidate in candidates:
+        rows = shared.get(id(candidate.rows))
+        if rows is None:
+            rows = shared[id(candidate.rows)] = tuple(row for row in candidate.rows if row[0] == typical)
+        local.append(Candidate(candidate.gmid, candidate.voc, candidate.fingers, candidate.current, rows))
+    best = choose(local, req.areq) or nearest(local, req.areq)
+    if best is None:
+        return Result(lines, None, [], load, message, candidates, typical)
+    best = candidates[next(index for index, point in enumerate(local) if point is best)]
+    rows = evaluate(req, planes, load, corners, best)
+    return Result(lines, best, rows, load, message, candidates, typical)
 
 
 def run(args, argv):
