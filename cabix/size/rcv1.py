@@ -273,6 +273,9 @@ def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
 
 
 # CHOICE
+MARGIN, GAIN = itemgetter(2), itemgetter(3)
+
+
 @dataclass(frozen=True)
 class Candidate:
     """One swept point: its sizes and, per corner and view, (corner, view, margin in mV, gain, state)."""
@@ -283,10 +286,11 @@ class Candidate:
     rows: tuple
 
     def holds(self, areq):
-        return all(state == "held" and margin >= 0 and gain >= areq for _, _, margin, gain, state in self.rows)
+        return (self.worst_margin() >= 0 and min(map(GAIN, self.rows)) >= areq
+                and all(row[4] == "held" for row in self.rows))
 
     def worst_margin(self):
-        return min(row[2] for row in self.rows)
+        return min(map(MARGIN, self.rows))
 
 
 def choose(candidates, areq):
@@ -317,9 +321,9 @@ def largest_gain(candidates):
     for candidate in candidates:
         if candidate.worst_margin() < 0 or any(row[4] != "held" for row in candidate.rows):
             continue
-        row = worst(candidate.rows, key=3)
-        if best is None or (row[3], -candidate.current) > (best[1][3], -best[0].current):
-            best = (candidate, row)
+        least = min(map(GAIN, candidate.rows))
+        if best is None or (least, -candidate.current) > (best[1][3], -best[0].current):
+            best = (candidate, worst(candidate.rows, key=3))
     return best
 
 
@@ -402,7 +406,7 @@ def failure(req, candidates, corners, sweep_info):
 
     # the best swept point at each corner and view on its own
     columns = zip(*{id(candidate.rows): candidate.rows for candidate in candidates}.values())
-    best = {(column[0][0], column[0][1]): max(column, key=itemgetter(2)) for column in columns}
+    best = {(column[0][0], column[0][1]): max(column, key=MARGIN) for column in columns}
     order = [corner.name for corner in corners]
     outside = [key for key, row in best.items() if row[4] == "outside"]
     if outside:
