@@ -22,7 +22,7 @@ TYPICAL = "tt"
 BANDWIDTH = 0.7 * common.BIT_RATE
 SEARCH_STEPS = 8
 
-# The architecture's planning RCV-2 pair and a plausible bias of it
+# the architecture's planning RCV-2 pair at a plausible bias
 PLANNING_RCV2 = {"dev": "nfet_03v3_nvt", "w": 4.0, "l": 0.9, "fingers": 2}
 PLANNING_BIAS = {"vgs": 0.0, "vds": 0.5, "vsb": 0.3}
 
@@ -146,7 +146,7 @@ class Plane:
 
 
 # SOLVING EQUATION 3
-# what the solver found at a point: an operating point, |VDS1| below the table, VS1 outside it
+# states of a solved point
 HELD, TRIODE, OUTSIDE = 0, 1, 2
 STATES = {HELD: "held", TRIODE: "triode", OUTSIDE: "outside"}
 
@@ -203,7 +203,7 @@ def solve_gmid(plane, gmids, vocs, vic, vdd, step=0.001):
     with np.errstate(divide="ignore", invalid="ignore"):
         curve = np.where(inside & (values["ID"] > 0), values["GM"] / values["ID"], np.nan)
 
-    # monotonic branch above the peak: +inf before it, -inf past the table
+    # the branch above the peak, made monotonic
     valid = np.isfinite(curve)
     peak = np.argmax(np.where(valid, curve, -np.inf), axis=1)
     position = np.arange(len(grid))[None, :]
@@ -345,7 +345,7 @@ def sweep(req, planes, load, corners, everything=False):
     keys = [(corner.name, view) for corner in corners for view in VIEWS]
     names, views = [key[0] for key in keys], [key[1] for key in keys]
     candidates = []
-    # blocks of the lowest VOC values first, each twice the one before
+    # lowest VOC values first, in growing blocks
     for start, stop in ((0, 12), (12, 36), (36, len(vocs))):
         column = vocs[start:stop]
         if not len(column):
