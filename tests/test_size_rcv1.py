@@ -1,3 +1,4 @@
+import argparse
 import re
 import shutil
 import tomllib
@@ -108,7 +109,6 @@ def test_areq_just_above_the_largest_gain_fails_and_just_below_holds(capsys, tmp
 
 
 def _arguments(*arguments):
-    import argparse
     parser = argparse.ArgumentParser()
     rcv1.add_arguments(parser)
     common.add_common(parser)
