@@ -52,6 +52,9 @@ finger on the axes L x VSB x VDS x VGS.
    * - CDD
      - drain capacitance, BSIM4's cdd plus the gate-drain overlap and the
        drain junction
+   * - CDG
+     - the drain's transcapacitance from the gate, BSIM4's cdg with its sign
+       turned plus the gate-drain overlap
 
 PMOS values are stored as magnitudes, and so are its VGS, VDS and VSB axes.
 A sweep of the same length into an existing table of the same axes adds the

@@ -179,7 +179,8 @@ def test_table_matches_a_direct_operating_point(tables, dev, corner_name, vgs, v
 
     def analyses(inside):
         return ["op", f"let gmid = @{inside}[gm]/abs(@{inside}[id])", f"let gds = @{inside}[gds]",
-                "print gmid gds", "ac lin 1 1meg 1meg", "let cgate = -imag(i(vg))/(2*pi*1e6)", "print cgate",
+                "print gmid gds", "ac lin 1 1meg 1meg", "let cgate = -imag(i(vg))/(2*pi*1e6)",
+                "let cforward = imag(i(vd))/(2*pi*1e6)", "print cgate cforward",
                 "alter vg ac = 0", "alter vd ac = 1", "ac lin 1 1meg 1meg",
                 "let cdrain = -imag(i(vd))/(2*pi*1e6)", "let cmiller = imag(i(vg))/(2*pi*1e6)", "print cdrain cmiller"]
 
@@ -193,6 +194,8 @@ def test_table_matches_a_direct_operating_point(tables, dev, corner_name, vgs, v
     # The drain's own capacitance and the gate-drain capacitance seen from a drain drive
     assert table.lookup("CDD", **point) == pytest.approx(abs(direct["cdrain"]), rel=0.05)
     assert table.lookup("CGD", **point) == pytest.approx(abs(direct["cmiller"]), rel=0.05)
+    # and the drain current that a gate drive pushes through the transcapacitance
+    assert table.lookup("CDG", **point) == pytest.approx(abs(direct["cforward"]), rel=0.05)
 
 
 def test_progress_goes_to_stderr(tmp_path):

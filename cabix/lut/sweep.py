@@ -15,10 +15,10 @@ import numpy as np
 from cabix.lut import raw
 from cabix.pdk import sky130
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
-READ = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "capbd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdg")
+READ = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdg", "capbd")
 OVERLAP = ("cgso", "cgdo", "cgbo", "dwc", "dlc")
-VERSION = 1
+VERSION = 2
 
 # The native device is a depletion device that a follower drives below its source
 VGS_START = {"nfet_03v3_nvt": -0.6}
@@ -167,6 +167,7 @@ def run(job):
         data["cgs"][index] = -grid2("cgs") + overlap["cgso"] * weff
         data["cgd"][index] = -grid2("cgd") + overlap["cgdo"] * weff
         data["cdd"][index] = grid2("cdd") + overlap["cgdo"] * weff + grid2("capbd")
+        data["cdg"][index] = -grid2("cdg") + overlap["cgdo"] * weff
     for name, values in data.items():
         if not np.all(np.isfinite(values)):
             raise SweepError(f"{where}: {name} holds values that are not finite")

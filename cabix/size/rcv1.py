@@ -252,7 +252,7 @@ def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
         voc = current * rl
     vs1, status = solve_current(plane, current / fingers, voc, vic, vdd)
     vgs, vds, vsb = plane.bias(vs1, voc, vic, vdd)
-    q = plane.at(["ID", "GM", "GDS", "VDSAT", "CDD"], vgs, vds, vsb)
+    q = plane.at(["ID", "GM", "GDS", "VDSAT", "CDD", "CDG"], vgs, vds, vsb)
     gm_id = q["GM"] / q["ID"]
     gds_id = q["GDS"] / q["ID"]
     gain = gm_id / (gds_id + 1.0 / voc)
@@ -261,10 +261,16 @@ def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
     capacitance = fingers * q["CDD"] + 0.5 * load.resistors[corner].capacitance(load.length) + cload
     # the output sees RL in parallel with the pair's drain, as the gain does
     resistance = 1.0 / (fingers * q["GDS"] + 1.0 / rl)
-    f3db = 1.0 / (2 * math.pi * resistance * capacitance)
+    pole = 1.0 / (2 * math.pi * resistance * capacitance)
+    # The gate drives the output through the pair's own drain-gate transcapacitance, a
+    # zero at gm / CDG that lifts the -3 dB point above the output pole by a third at ff_hot
+    zero = q["GM"] / (2 * math.pi * q["CDG"])
+    lift = 1.0 / pole**2 - 2.0 / zero**2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        f3db = np.where(lift > 0, 1.0 / np.sqrt(np.where(lift > 0, lift, 1.0)), np.inf)
     joined = {"rl": rl, "voc": voc, "id": current, "vs1": vs1, "vgs": vgs, "vds": vds, "vsb": vsb,
               "vdsat": q["VDSAT"], "gm_id": gm_id, "gds_id": gds_id, "gain": gain, "margin": margin,
-              "cload": np.full(rl.shape, cload), "c": capacitance, "f3db": f3db, "status": status}
+              "cload": np.full(rl.shape, cload), "c": capacitance, "pole": pole, "f3db": f3db, "status": status}
     points = {}
     for index, view in enumerate(VIEWS):
         part = slice(index * count, (index + 1) * count)
@@ -561,7 +567,7 @@ def sizes_data(req, candidate, load, rows):
     for row in rows:
         entry = data["corner"].setdefault(row["corner"], {})
         suffix = "_" + row["view"]
-        for key in ("voc", "rl", "id", "vs1", "vgs", "vds", "vsb", "vdsat", "gm_id", "gds_id", "gain", "f3db", "cload"):
+        for key in ("voc", "rl", "id", "vs1", "vgs", "vds", "vsb", "vdsat", "gm_id", "gds_id", "gain", "pole", "f3db", "cload"):
             entry[key + suffix] = row[key]
         entry["margin_mv" + suffix] = row["margin"] * 1e3
     return data
@@ -634,7 +640,7 @@ def check(req, args, corners, load, fingers, rows):
         row = kit[corner.name]
         for figure, kind, predicted, key in (
                 ("gain", "gain", row["gain"], "gain"), ("id1 A", "current", row["id"], "id1"),
-                ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["f3db"], "pole"),
+                ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["pole"], "pole"),
                 ("VOC1 V", "voltage", row["voc"], "voc1"),
                 ("VS1 V", "voltage", row["vs1"], "vs1")):
             if key not in got:
