@@ -98,6 +98,33 @@ class Table:
         vgs = value if key == "VGS" else self._solve(rows, key, value, L, VSB, vds)
         return self._evaluate(out.upper(), rows, vgs)
 
+    def values(self, L, VDS, VSB, VGS, names=None):
+        """Stored quantities (all, or those named) at L and arrays of VDS, VSB and VGS, interpolated as lookup does."""
+        vds, vsb, vgs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (VDS, VSB, VGS)))
+        volume = self._volume(L)
+        shape = tuple(len(self.axes[axis]) for axis in ("VSB", "VDS", "VGS"))
+        terms = [(0, 1.0)]
+        for axis, value, stride in (("VSB", vsb, shape[1] * shape[2]), ("VDS", vds, shape[2]), ("VGS", vgs, 1)):
+            index, fraction = self._place(axis, value)
+            steps = [(index, 1 - fraction)]
+            if np.any(fraction):
+                steps.append((np.minimum(index + 1, len(self.axes[axis]) - 1), fraction))
+            terms = [(flat + stride * step, weight * share) for flat, weight in terms for step, share in steps]
+        return {name: sum(weight * volume[name].take(flat) for flat, weight in terms)
+                for name in (names or volume)}
+
+    def _volume(self, l):
+        """Every quantity on the VSB x VDS x VGS grid at one L."""
+        key = ("L", float(l))
+        if key not in self._slices:
+            index, fraction = self._place("L", l)
+            index, fraction = int(index), float(fraction)
+            upper = min(index + 1, len(self.axes["L"]) - 1)
+            self._slices[key] = {name: np.ascontiguousarray(values[index] if fraction == 0 else
+                                                            (1 - fraction) * values[index] + fraction * values[upper])
+                                 for name, values in self.data.items()}
+        return self._slices[key]
+
     def _solve(self, rows, key, target, l, vsb, vds):
         """VGS at which GM_ID or ID_W takes the asked value, on its monotonic branch."""
         curve = self._ratio(key, rows)
