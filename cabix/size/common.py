@@ -141,7 +141,7 @@ def _toml_value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise ValueError(f"sizes file value {value} is not finite")
-        return repr(round(value, 9))
+        return repr(float(f"{value:.9g}"))
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, (list, tuple)):
@@ -161,7 +161,7 @@ def _toml_table(prefix, data, lines):
 
 def write_sizes(path, stage, data, argv):
     """Write the sizes of one stage; the first line names the command that wrote it."""
-    lines = ["# written by cabix size " + " ".join(shlex.quote(part) for part in argv)]
+    lines = ["# written by cabix " + " ".join(shlex.quote(part) for part in argv)]
     _toml_table(stage, data, lines)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
