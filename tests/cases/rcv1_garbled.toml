@@ -1,0 +1,3 @@
+[rcv1.corner.tt]
+voc_kit = 0.31
+voc_tempco = "low"
