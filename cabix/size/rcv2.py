@@ -13,15 +13,19 @@ STAGE = "rcv2"
 VDD = 1.2
 HEADROOM = 0.05
 SHARE = 0.7
-PAIR_VSB = 0.9
-BUDGET = 40e-6
-HOT = 100.0
 STEP = 0.5
 GM3_LOW = 4.0
 GM3_STEP = 0.5
-STEPPING = ("ID", "GM", "GDS", "GMB")
+HOT = 100.0
 TRIES = 40
 SLACK = 0.9
+STEPPING = ("ID", "GM", "GDS", "GMB")
+
+# The native pair's source sits up to about 0.6 V above its body at ff_hot
+PAIR_VSB = 0.9
+
+# Finding 3's tail current, against which the gm/ID that a load needs is printed
+BUDGET = 40e-6
 
 
 @dataclass(frozen=True)
@@ -207,7 +211,7 @@ def newton(evaluate, start, target, lower, upper):
     for _ in range(40):
         error = np.log(target / np.maximum(found["ID"], 1e-30))
         stuck = ((vgs <= lower) & (error < 0)) | ((vgs >= upper) & (error > 0))
-        active &= (np.abs(error) > 1e-7) & ~stuck
+        active &= (np.abs(error) > 1e-6) & ~stuck
         if not np.any(active):
             break
         index = np.flatnonzero(active)
@@ -432,7 +436,7 @@ def need(request, op, j1, j3):
     _, limit = response(op, 1.0, 1.0 / j1, 1.0 / j3, 0.0)
     reach = np.isfinite(limit) & (limit > request.bandwidth * (1 + 1e-9))
     low, high = np.full(np.shape(j1), math.log(1e-9)), np.full(np.shape(j1), math.log(10.0))
-    for _ in range(50):
+    for _ in range(36):
         middle = 0.5 * (low + high)
         current = np.exp(middle)
         _, bandwidth = response(op, current, current / j1, current / j3, request.cl)
@@ -532,10 +536,18 @@ def search(stage, request, rows, base):
     j1, j3, jt = base["j1"], base["j3"], base["jt"]
     start = {"V3": base["v3"], "VGS1": base["op"]["VGS1"]}
     ops = [stage.operate(row, j1, j3, jt, start) for row in rows]
-    good = base["op"]["INSIDE"].copy()
+    level = base["op"]["INSIDE"].copy()
+    for op in ops:
+        level &= holds(request, op, slack=0.0)
+    good = level.copy()
     for op in ops:
         good &= holds(request, op, slack=SLACK)
-    currents = np.max([need(request, op, j1, j3) for op in ops], axis=0)
+
+    # The current that the bandwidth needs, for the candidates whose bias holds
+    currents = np.full(len(j1), np.inf)
+    if np.any(level):
+        currents[level] = np.max([need(request, {key: values[level] for key, values in op.items()}, j1[level],
+                                       j3[level]) for op in ops], axis=0)
     tried = np.where(good, currents, np.inf)
     for _ in range(TRIES):
         index = least_current(list(tried), list(np.isfinite(tried)))
@@ -674,7 +686,7 @@ def ceilings(stage, rows, table):
 
 
 # PRINTING
-def print_table(rows, table, request):
+def print_table(rows, table, request, flipped=False):
     views = any(row.view != "kit" for row in rows)
     lines = []
     for row, op in zip(rows, table):
@@ -682,19 +694,28 @@ def print_table(rows, table, request):
                                          ("pair", op["PAIR"] < 0), ("mirror", op["MIRROR"] < 0),
                                          ("tail", op["TAIL"] < 0), ("table", not op["INSIDE"])) if bad]
         lines.append({
-            "corner": row.corner.name, "view": row.view, "vic": op["VIC"], "vt": op["VT"], "vgs1": op["VGS1"],
+            "corner": row.corner.name, "view": row.view, "vic": op["VIC"],
+            "vt": VDD - op["VT"] if flipped else op["VT"], "vgs1": op["VGS1"],
             "vds1": op["VDS1"], "vgs3": op["V3"], "pair": op["PAIR"] * 1e3, "mirror": op["MIRROR"] * 1e3,
             "tail": op["TAIL"] * 1e3, "gm1": op["GM1_ID"], "gm3": op["GM3_ID"], "id": op["ID"] * 1e6,
             "gain": op["GAIN"], "bw": op["BW"] / 1e6, "cl": op["CL"] * 1e15,
             "holds": "yes" if not misses else "NO " + ",".join(misses),
         })
+    names = ("VS V", "|VGS1| V", "|VDS1| V", "VGS3 V") if flipped else ("VT V", "VGS1 V", "VDS1 V", "|VGS3| V")
     columns = [("corner", "corner", "")] + ([("view", "view", "")] if views else []) + [
-        ("VIC V", "vic", "{:.3f}"), ("VT V", "vt", "{:.3f}"), ("VGS1 V", "vgs1", "{:.3f}"),
-        ("VDS1 V", "vds1", "{:.3f}"), ("|VGS3| V", "vgs3", "{:.3f}"), ("pair mV", "pair", "{:+.0f}"),
+        ("VIC V", "vic", "{:.3f}"), (names[0], "vt", "{:.3f}"), (names[1], "vgs1", "{:.3f}"),
+        (names[2], "vds1", "{:.3f}"), (names[3], "vgs3", "{:.3f}"), ("pair mV", "pair", "{:+.0f}"),
         ("mirror mV", "mirror", "{:+.0f}"), ("tail mV", "tail", "{:+.0f}"), ("gm1/ID", "gm1", "{:.2f}"),
         ("gm3/ID", "gm3", "{:.2f}"), ("ID uA", "id", "{:.2f}"), ("gain", "gain", "{:.2f}"),
         ("BW MHz", "bw", "{:.0f}"), ("CL fF", "cl", "{:.1f}"), ("holds", "holds", "")]
     print(common.table(lines, columns))
+
+
+def paper_figures(table):
+    gain = [100 * (op["GAIN4"] / op["GAIN"] - 1) for op in table]
+    bandwidth = [100 * (op["BW1"] / op["BW"] - 1) for op in table]
+    return (f"against the stage's small-signal model, equation 4 puts the gain {min(gain):+.1f} to {max(gain):+.1f} % "
+            f"and the output pole alone puts the bandwidth {min(bandwidth):+.1f} to {max(bandwidth):+.1f} % off")
 
 
 def describe(stage, design):
@@ -710,7 +731,6 @@ class Outcome:
     choice: tuple
     base: dict
     tt_design: Design
-    tt_table: list
     design: Design
     table: list
     ops: list
@@ -731,10 +751,9 @@ def size(stage, request, rows, design_row):
     base = algorithm2(stage, request, design_row, sweep)
     paper = np.abs(base["gm3"] - choice[0]) < 1e-9
     pick = least_current(list(np.where(paper, base["current"], np.inf)), list(base["holds"] & paper))
-    tt_design = tt_table = tt_reason = None
+    tt_design = tt_reason = None
     if pick is not None:
         tt_design = design_of(base, pick, base["current"][pick])
-        tt_table = evaluate(stage, request, rows, tt_design)
     else:
         only = {key: values[paper] for key, values in base["op"].items()}
         tt_reason = reason(stage, request, [design_row], [only], int(np.sum(paper)))[1]
@@ -745,13 +764,14 @@ def size(stage, request, rows, design_row):
         rank, why = reason(stage, request, rows, ops, len(base["j1"]))
         if rank == 2:
             why = largest_gain(stage, request, rows, base, ops, currents) or why
-    return Outcome(stage, choice, base, tt_design, tt_table, design, table, ops, why, pick, tt_reason)
+    return Outcome(stage, choice, base, tt_design, design, table, ops, why, pick, tt_reason)
 
 
 def fallback(stage, request, rows, outcome):
     """The point to show when nothing holds: Algorithm 2's point at tt, or its candidate with the most headroom."""
     if outcome.tt_design:
-        return "Algorithm 2's point at tt, held at every corner:", outcome.tt_design, outcome.tt_table
+        return ("Algorithm 2's point at tt, held at every corner:", outcome.tt_design,
+                evaluate(stage, request, rows, outcome.tt_design))
     base = outcome.base
     paper = np.abs(base["gm3"] - outcome.choice[0]) < 1e-9
     op = base["op"]
@@ -792,25 +812,24 @@ def run(args, argv):
 
     design, table = outcome.design, outcome.table
     capped = design is not None and request.imax is not None and 2 * design.current > request.imax * (1 + 1e-9)
+    native = topology.name == "native"
+    shown = design
     if design is None or capped:
-        heading, shown, shown_table = fallback(stage, request, rows, outcome)
+        heading, shown, table = fallback(stage, request, rows, outcome)
         print("\n" + heading)
-        print_table(rows, shown_table, request)
-        print(describe(stage, shown))
-        hot = ceilings(stage, rows, shown_table)
+    else:
+        print()
+    print_table(rows, table, request, topology.flipped)
+    print(describe(stage, shown))
+    print(paper_figures(table))
+    hot = ceilings(stage, rows, table)
+    if native:
         print_ceilings(request, hot, request.imax or BUDGET)
-        if topology.name == "native":
-            print_alternatives(request, rows, design_row, needed, args)
+        print_alternatives(request, rows, design_row, needed, args)
+    if design is None or capped:
         if request.imax is not None:
             raise common.NoDesignPoint(capped_reason(stage, request, hot, outcome))
         raise common.NoDesignPoint(f"no design point: {outcome.reason}")
-
-    print()
-    print_table(rows, table, request)
-    print(describe(stage, design))
-    print_ceilings(request, ceilings(stage, rows, table), request.imax or BUDGET)
-    if topology.name == "native":
-        print_alternatives(request, rows, design_row, needed, args)
 
     if checked:
         print()
