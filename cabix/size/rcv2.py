@@ -826,14 +826,14 @@ def run(args, argv):
     if native:
         print_ceilings(request, hot, request.imax or BUDGET)
         print_alternatives(request, rows, design_row, needed, args)
+    # The point shown is checked even when it misses, so that its prediction can be judged
+    if checked:
+        print()
+        print(common.check_table(check(stage, request, shown, table, rows, checked, args)))
     if design is None or capped:
         if request.imax is not None:
             raise common.NoDesignPoint(capped_reason(stage, request, hot, outcome))
         raise common.NoDesignPoint(f"no design point: {outcome.reason}")
-
-    if checked:
-        print()
-        print(common.check_table(check(stage, request, design, table, rows, checked, args)))
 
     path = common.write_sizes(args.out or common.default_out(STAGE), STAGE,
                               sizes_data(stage, request, design, rows, table), argv)
