@@ -152,8 +152,8 @@ def test_old_topologies_have_no_point(capsys, tmp_path, topology, device, corner
 
 
 def test_native_run_says_why_the_others_have_no_point(capsys, tmp_path):
-    code, out, err, sizes = size(capsys, tmp_path, "--areq", "5", "--cl", "20f", "--l", "0.6")
-    assert code == 0, err
+    code, out, err, sizes = size(capsys, tmp_path, "--areq", "5", "--cl", "20f")
+    assert code == 1 and "no design point" in err
     assert re.search(r"^lvt \(nfet_01v8_lvt pair, pfet_01v8_lvt mirror\): no design point; .* at ss_cold: "
                      r".* \d+ mV short$", out, re.M)
     assert re.search(r"^complementary \(pfet_01v8_lvt pair, nfet_01v8_lvt mirror\): no design point; .* at ff_hot: "
