@@ -93,7 +93,7 @@ def add_arguments(parser):
     parser.add_argument("--cl", required=True, help="load on the output, e.g. 20f")
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--vic", help="input common mode in V at every corner (default 0.31, RCV-1's VOC)")
-    source.add_argument("--rcv1", help="RCV-1 sizes file whose voc_kit and voc_tempco per corner set the input common mode")
+    source.add_argument("--rcv1", help="RCV-1 sizes file; its voc_kit and voc_tempco per corner set the common mode")
     parser.add_argument("--imax", help="cap on the tail current of both sides, e.g. 40u")
     parser.add_argument("--topology", choices=tuple(TOPOLOGIES), default="native",
                         help="native pair (default), LVT NMOS pair, or PMOS pair with an NMOS mirror")
@@ -101,9 +101,9 @@ def add_arguments(parser):
                         help="n-well of the complementary stage's PMOS pair (default source)")
     parser.add_argument("--l", default="0.9", help="pair L in um (default 0.9)")
     parser.add_argument("--w", default="4.0", help="pair W per finger in um (default 4.0)")
-    parser.add_argument("--gmid", default="10:20", help="gm1/ID sweep in S/A, LOW:HIGH or LOW:HIGH:STEP (default 10:20:0.5)")
-    parser.add_argument("--gmid3", help="mirror gm3/ID in S/A (default: where gds3/ID is least)")
-    parser.add_argument("--gmid-tail", default="12", help="tail gm/ID in S/A at tt, which sets its fingers (default 12)")
+    parser.add_argument("--gmid", default="10:20", help="gm1/ID sweep in S/A, LOW:HIGH[:STEP] (default 10:20:0.5)")
+    parser.add_argument("--gmid3", help="mirror gm3/ID in S/A (default: where gds3/ID is least, then swept)")
+    parser.add_argument("--gmid-tail", default="12", help="tail gm/ID in S/A at tt, setting its fingers (default 12)")
     parser.add_argument("--bitrate", default="500e6", help="bit rate in b/s; the stage needs 0.7 times it as bandwidth")
 
 
@@ -293,12 +293,12 @@ class Stage:
 
         low, high = self.bounds("pair", corner)
         low = max(low, vic - self.tables["pair"][corner].axes["VSB"][-1])
-        vgs1, pair, missed1 = newton(lambda v, i, names: self.ladder(corner, vic, v3[i], v, names), start.get("VGS1", vic),
-                                     j1, low, high)
+        vgs1, pair, missed1 = newton(lambda v, i, names: self.ladder(corner, vic, v3[i], v, names),
+                                     start.get("VGS1", vic), j1, low, high)
 
         low, high = self.bounds("tail", corner)
-        vgst, tail, missedt = newton(lambda v, i, names: self.tail_at(corner, pair["VT"][i], v, names), start.get("VGST", 0.5),
-                                     jt, low, high)
+        vgst, tail, missedt = newton(lambda v, i, names: self.tail_at(corner, pair["VT"][i], v, names),
+                                     start.get("VGST", 0.5), jt, low, high)
 
         with np.errstate(divide="ignore", invalid="ignore"):
             gm1, gm3 = pair["GM"] / pair["ID"], mirror["GM"] / mirror["ID"]
@@ -780,7 +780,8 @@ def fallback(stage, request, rows, outcome):
     finite = np.isfinite(base["current"][index])
     current = base["current"][index] if finite else BUDGET / 2
     design = design_of(base, index, current)
-    at = f"at {current * 1e6:.2f} uA per side" if finite else "at finding 3's 40 uA tail, as no current meets the bandwidth"
+    at = (f"at {current * 1e6:.2f} uA per side" if finite
+          else "at finding 3's 40 uA tail, as no current meets the bandwidth")
     heading = (f"the candidate of Algorithm 2 with the most headroom at tt (gm1/ID {design.gm1:g} S/A), {at}, "
                f"held at every corner:")
     return heading, design, evaluate(stage, request, rows, design)
@@ -879,7 +880,8 @@ def print_alternatives(request, rows, design_row, corners, args):
 
 def source_text(args, rows):
     if args.rcv1:
-        return f"from {args.rcv1} (kit view{', and tempco where it differs' if any(r.view != 'kit' for r in rows) else ''})"
+        views = ", and tempco where it differs" if any(row.view != "kit" for row in rows) else ""
+        return f"from {args.rcv1} (kit view{views})"
     return f"{rows[0].vic:g} V at every corner"
 
 
