@@ -114,6 +114,7 @@ def test_need_is_the_least_current():
      "voc_tempco = 'low' is not a voltage"),
     (["--areq", "5", "--cl", "20f", "--rcv1", str(ROOT / "pyproject.toml")], "has no [rcv1.corner.*] tables"),
     (["--areq", "5", "--cl", "20f", "--well", "vdd"], "only --topology complementary has one"),
+    (["--areq", "5", "--cl", "20f", "--gmid3", "40", "--corners", "tt"], "--gmid3 40 S/A is out of reach"),
 ])
 def test_request_fails_at_once(capsys, tmp_path, options, message):
     code, out, err, sizes = size(capsys, tmp_path, *options)

@@ -536,6 +536,8 @@ def search(stage, request, rows, base):
     j1, j3, jt = base["j1"], base["j3"], base["jt"]
     start = {"V3": base["v3"], "VGS1": base["op"]["VGS1"]}
     ops = [stage.operate(row, j1, j3, jt, start) for row in rows]
+    for op in ops:
+        op["INSIDE"] &= base["op"]["INSIDE"]
     level = base["op"]["INSIDE"].copy()
     for op in ops:
         level &= holds(request, op, slack=0.0)
@@ -742,6 +744,9 @@ class Outcome:
 def size(stage, request, rows, design_row):
     """Algorithm 2 at tt with the paper's gm3/ID, then the least current that holds at every row."""
     if request.gmid3 is not None:
+        if not np.isfinite(diode_voltages(stage, design_row.corner.name, request.gmid3)[0]):
+            raise ValueError(f"--gmid3 {request.gmid3:g} S/A is out of reach of {stage.mirror.dev} as a diode "
+                             f"at {design_row.corner.name}")
         choice = (request.gmid3, None, None)
         sweep = np.array([request.gmid3])
     else:
