@@ -37,4 +37,15 @@ cap = MimArray("cap_mim_m3_1", units=16)
 
 `cabix check build/cells/*.gds` reads each GDS alone and judges every marked row for centroid symmetry, dummies and the guard ring that its marker names.
 
+## Tables and sizing
+
+```
+cabix lut --dev pfet_01v8_lvt --l 0.35,0.5,1.0 --vdd 1.2
+cabix size rcv1 --areq 2.5 --voc 0.6
+cabix size rcv2 --areq 5 --cl 50f
+cabix size pass --dev nfet_03v3_nvt --rreq 646
+```
+
+`cabix lut` sweeps one finger of a device at every corner of the specification into `build/lut/DEV/wW/CORNER.npz`. Each `cabix size` reads those tables (and sweeps the ones it misses), prints the chosen point at every corner, and writes `build/size/STAGE/sizes.toml` only when every corner holds. `--check` simulates the sized devices with ngspice beside the prediction. `make lut` makes every table that the sizers and the tests read.
+
 The design notes are in `doc/`.
