@@ -114,13 +114,19 @@ def test_need_is_the_least_current():
      "voc_tempco = 'low' is not a voltage"),
     (["--areq", "5", "--cl", "20f", "--rcv1", str(ROOT / "pyproject.toml")], "has no [rcv1.corner.*] tables"),
     (["--areq", "5", "--cl", "20f", "--well", "vdd"], "only --topology complementary has one"),
-    (["--areq", "5", "--cl", "20f", "--gmid3", "40", "--corners", "tt"], "--gmid3 40 S/A is out of reach"),
 ])
 def test_request_fails_at_once(capsys, tmp_path, options, message):
     code, out, err, sizes = size(capsys, tmp_path, *options)
     assert code == 1
     assert message in err
     assert "sweeping" not in err
+    assert not sizes.exists()
+
+
+def test_mirror_gm_id_out_of_reach_fails(capsys, tmp_path):
+    code, out, err, sizes = size(capsys, tmp_path, "--areq", "5", "--cl", "20f", "--gmid3", "40", "--corners", "tt")
+    assert code == 1
+    assert "--gmid3 40 S/A is out of reach" in err
     assert not sizes.exists()
 
 
