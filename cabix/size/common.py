@@ -98,9 +98,21 @@ def tables(dev, w, l, corners, vdd, vsb=0.6, root=LUT_ROOT, jobs=None):
     missing = [corner for corner in corners
                if not _table_holds(sweep.table_path(root, dev, w, corner.name), l, vdd, vsb)]
     if missing:
+        # A table of other lengths or a smaller range is swept again whole, with the union,
+        # so that sizers asking for different ranges do not replace each other's lengths
+        lengths, top, bulk = {float(l)}, vdd, vsb
+        for corner in missing:
+            try:
+                old = load(sweep.table_path(root, dev, w, corner.name))
+            except LutError:
+                continue
+            lengths |= {float(value) for value in old.axes["L"]}
+            top = max(top, float(old.axes["VGS"][-1]), float(old.axes["VDS"][-1]))
+            bulk = max(bulk, float(old.axes["VSB"][-1]))
         names = ", ".join(corner.name for corner in missing)
-        print(f"cabix size: sweeping {dev} W {w:g} um L {l:g} um to {vdd:g} V at {names}", file=sys.stderr)
-        sweep.build(dev, [l], w, vdd, missing, root, vsb, jobs)
+        sizes = ", ".join(f"{value:g}" for value in sorted(lengths))
+        print(f"cabix size: sweeping {dev} W {w:g} um L {sizes} um to {top:g} V at {names}", file=sys.stderr)
+        sweep.build(dev, sorted(lengths), w, top, missing, root, bulk, jobs)
     return {corner.name: load(sweep.table_path(root, dev, w, corner.name)) for corner in corners}
 
 

@@ -995,6 +995,7 @@ def sizes_data(stage, request, design, rows, table):
     for row, op in zip(rows, table):
         entry = {
             "vic": op["VIC"], "vt": op["VT"], "vgs1": op["VGS1"], "vds1": op["VDS1"], "vgs3": op["V3"],
+            "vsb1": op["VT"] if stage.topology.body == "rail" else 0.0,
             "margin_pair": op["PAIR"], "margin_mirror": op["MIRROR"], "margin_tail": op["TAIL"],
             "gm1_id": op["GM1_ID"], "gm3_id": op["GM3_ID"], "gds1_id": op["GDS1_ID"], "gds3_id": op["GDS3_ID"],
             "gain": op["GAIN"], "bandwidth": op["BW"], "cl_total": op["CL"], "cin": design.n1 * op["CIN"],
