@@ -37,9 +37,13 @@ blocks: env
 # TABLES AND SIZES
 # The specification's sweep, then the sizers' examples, which sweep every table they read
 SWEEP := --dev pfet_01v8_lvt --l 0.35,0.5,1.0 --vdd 1.2
+RCV1 := --areq 2.5 --voc 0.28
+RCV2 := --areq 5 --cl 20f --l 0.57 --rcv1 build/size/rcv1/sizes.toml
+PASS := --dev nfet_03v3_nvt --rreq 646
 
 lut: env
-	$(call timed,lut,$(CABIX) lut $(SWEEP) >/dev/null)
+	$(call timed,lut,$(CABIX) lut $(SWEEP) >/dev/null && $(CABIX) size rcv1 $(RCV1) >/dev/null \
+		&& $(CABIX) size rcv2 $(RCV2) >/dev/null && $(CABIX) size pass $(PASS) >/dev/null)
 
 # TESTS AND SIGN-OFF
 test: pytest check signoff

@@ -25,7 +25,7 @@ def tables(tmp_path_factory):
     return root
 
 
-def op(dev, vgs, vds, vsb, corner, analyses):
+def op(folder, dev, vgs, vds, vsb, corner, analyses):
     """A direct ngspice run of the same finger at one bias, outside the table code."""
     sign = -1 if sky130.device(dev).polarity == "p" else 1
     inside = sky130.instance(dev, "x1")
@@ -38,7 +38,8 @@ def op(dev, vgs, vds, vsb, corner, analyses):
         f"Vb b 0 {-sign * vsb}",
         device_line("X1", "d", "g", "0", "b", dev, W, L),
         ".control", "set num_threads=1", *analyses(inside), ".endc", ".end", ""])
-    done = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text(sky130.SPICEINIT)
+    done = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, cwd=folder)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
 
 
@@ -173,7 +174,7 @@ def test_ratios_are_quotients_of_stored_quantities(tables):
     ("pfet_01v8_lvt", "ff_hot", 0.455, 0.33, 0.35),
     ("nfet_01v8_lvt", "tt", 0.6, 0.5, 0.0),
 ])
-def test_table_matches_a_direct_operating_point(tables, dev, corner_name, vgs, vds, vsb):
+def test_table_matches_a_direct_operating_point(tables, tmp_path, dev, corner_name, vgs, vds, vsb):
     corner = spec.corners([corner_name])[0]
     table = load(table_path(tables, dev, W, corner_name))
 
@@ -184,7 +185,7 @@ def test_table_matches_a_direct_operating_point(tables, dev, corner_name, vgs, v
                 "alter vg ac = 0", "alter vd ac = 1", "ac lin 1 1meg 1meg",
                 "let cdrain = -imag(i(vd))/(2*pi*1e6)", "let cmiller = imag(i(vg))/(2*pi*1e6)", "print cdrain cmiller"]
 
-    direct = op(dev, vgs, vds, vsb, corner, analyses)
+    direct = op(tmp_path, dev, vgs, vds, vsb, corner, analyses)
     gm_id, gds, cgate = direct["gmid"], direct["gds"], direct["cgate"]
     point = dict(L=L, VDS=vds, VSB=vsb, VGS=vgs)
     assert table.lookup("GM_ID", **point) == pytest.approx(gm_id, rel=0.01)

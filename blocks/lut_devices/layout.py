@@ -12,7 +12,7 @@ from cabix.primitive import DiffPair, GuardRing  # noqa: E402
 # One finger a side of each device that the sizers size, at the finger widths of their tables
 PAIRS = (
     ("RCV1", "pfet_01v8_lvt", 4.0, 1.0, "nwell"),
-    ("RCV2", "nfet_03v3_nvt", 4.0, 0.9, "ptap"),
+    ("RCV2", "nfet_03v3_nvt", 4.0, 0.57, "ptap"),
     ("LOAD", "pfet_01v8_lvt", 2.0, 0.5, "nwell"),
     ("PASS", "nfet_03v3_nvt", 100.0, 0.5, "ptap"),
 )

@@ -11,7 +11,7 @@ from cabix.pdk import sky130
 
 VIEWS = ("kit", "tempco")
 LENGTHS = (5.0, 15.0)
-VERSION = 2
+VERSION = 3
 
 
 def table_path(root, w, corner):
@@ -37,6 +37,7 @@ def run(job):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "res.sp").write_text(deck(w, corner))
+    (folder / ".spiceinit").write_text(sky130.SPICEINIT)
     done = subprocess.run(["ngspice", "-b", "res.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = done.stdout + done.stderr

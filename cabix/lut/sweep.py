@@ -18,7 +18,7 @@ from cabix.pdk import sky130
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdg")
 READ = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdg", "capbd")
 OVERLAP = ("cgso", "cgdo", "cgbo", "dwc", "dlc")
-VERSION = 2
+VERSION = 3
 
 # The native device is a depletion device that a follower drives below its source
 VGS_START = {"nfet_03v3_nvt": -0.6}
@@ -118,6 +118,7 @@ def run(job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.raw").unlink(missing_ok=True)
     (folder / "sweep.sp").write_text(deck(dev, w, l, corner, axes))
+    (folder / ".spiceinit").write_text(sky130.SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
                           env=environment)

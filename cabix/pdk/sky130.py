@@ -379,6 +379,12 @@ def model_header(process, res="typical", cap="typical"):
     return "\n".join(lines) + "\n"
 
 
+# The kit's own ngspice start-up file and the sign-off runs both set HSPICE
+# compatibility, which also decides the model bin of a size on a bin edge
+# (nfet_03v3_nvt at L = 0.6 um takes the longer bin only in this mode).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 def instance(name, x):
     """Path of the BSIM4 device inside the kit's subcircuit instance x, for @...[param] reads."""
     return f"m.{x.lower()}.m{device(name).model}"

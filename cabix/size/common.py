@@ -247,6 +247,7 @@ def _simulate(job):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "check.sp").write_text(text)
+    (folder / ".spiceinit").write_text(sky130.SPICEINIT)
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = done.stdout + done.stderr

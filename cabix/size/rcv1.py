@@ -596,6 +596,11 @@ def check_deck(req, corner, header, load, fingers, row):
         f"Xr2 on 0 0 {model} l={load.length:g}",
         f"C1 op 0 {cload:.6e}",
         f"C2 on 0 {cload:.6e}",
+        # one side of the pair held at the predicted bias, so that its current is a prediction too
+        f"Vbias_gate bias_gate 0 {req.vic:g}",
+        f"Vbias_source bias_source 0 {row['vs1']:.6f}",
+        f"Vbias_drain bias_drain 0 {row['voc']:.6f}",
+        common.device("Xbias", "bias_drain", "bias_gate", "bias_source", "vdd", DEVICE, req.w, req.l, fingers),
         # the xhigh_po voltage coefficient can mislead gmin stepping, so the main nodes are seeded
         f".nodeset v(s)={row['vs1']:.4f} v(op)={row['voc']:.4f} v(on)={row['voc']:.4f}",
         ".control",
@@ -606,7 +611,8 @@ def check_deck(req, corner, header, load, fingers, row):
         "let voc1 = v(op)",
         "let voc2 = v(on)",
         "let vs1 = v(s)",
-        "print id1 id2 voc1 voc2 vs1",
+        "let id_bias = abs(i(vbias_drain))",
+        "print id1 id2 voc1 voc2 vs1 id_bias",
         "ac dec 50 1e5 1e11",
         "let differential = mag(v(op) - v(on))",
         "meas ac gain find differential at=1e6",
@@ -640,6 +646,7 @@ def check(req, args, corners, load, fingers, rows):
         row = kit[corner.name]
         for figure, kind, predicted, key in (
                 ("gain", "gain", row["gain"], "gain"), ("id1 A", "current", row["id"], "id1"),
+                ("id at bias A", "current", row["id"], "id_bias"),
                 ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["pole"], "pole"),
                 ("VOC1 V", "voltage", row["voc"], "voc1"),
                 ("VS1 V", "voltage", row["vs1"], "vs1")):

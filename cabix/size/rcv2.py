@@ -930,6 +930,7 @@ def check(stage, request, design, table, rows, corners, args):
         flipped = stage.topology.flipped
         predicted[corner.name] = {
             "id_side": (design.current, "current"),
+            "id_bias": (design.current, "current"),
             "v_tail": (VDD - op["VT"] if flipped else op["VT"], "voltage"),
             "v_out": (op["V3"] if flipped else VDD - op["V3"], "voltage"),
             "gain": (op["GAIN"], "gain"),
@@ -967,6 +968,13 @@ def deck(stage, request, design, row, op, header):
         common.device("Xload2", "out", "d1", "s2", top, stage.mirror.dev, stage.mirror.w, stage.mirror.l, design.n3),
         f"Itail {'vdd tail' if flipped else 'tail 0'} {2 * design.current:.6g}",
         f"Cload out 0 {request.cl:.6g}",
+        # one side of the pair held at the predicted bias, so that its current is a prediction too
+        f"Vbias_gate bias_gate 0 {row.vic:.6g}",
+        f"Vbias_source bias_source 0 {tail_node:.6g}",
+        f"Vbias_drain bias_drain 0 {out:.6g}",
+        common.device("Xbias", "bias_drain", "bias_gate", "bias_source",
+                      bottom if stage.topology.body == "rail" else "bias_source",
+                      stage.pair.dev, stage.pair.w, stage.pair.l, design.n1),
         f".nodeset v(tail)={tail_node:.4f} v(d1)={out:.4f} v(out)={out:.4f}",
         ".control",
         "set num_threads=1",
@@ -975,6 +983,8 @@ def deck(stage, request, design, row, op, header):
         "let v_tail = v(tail)",
         "let v_out = v(out)",
         "print id_side",
+        "let id_bias = abs(i(vbias_drain))",
+        "print id_bias",
         "print v_tail",
         "print v_out",
         "ac dec 100 1e5 1e11",
