@@ -96,6 +96,24 @@ def test_a_table_without_a_quantity_fails(tables, tmp_path):
         load(tmp_path / "tt.npz")
 
 
+def test_a_table_with_a_value_that_is_not_finite_fails_when_read(tables, tmp_path):
+    with np.load(table_path(tables, "pfet_01v8_lvt", W, "tt")) as data:
+        kept = {key: data[key] for key in data.files}
+    kept["gm"] = kept["gm"].copy()
+    kept["gm"][0, 1, 5, 7] = np.nan
+    np.savez(tmp_path / "tt.npz", **kept)
+    with pytest.raises(LutError, match="GM at L = 0.5 um holds values that are not finite"):
+        load(tmp_path / "tt.npz").lookup("GM_ID", L=L, VDS=0.3, VSB=0.1, VGS=0.5)
+
+
+def test_a_compressed_table_fails(tables, tmp_path):
+    with np.load(table_path(tables, "pfet_01v8_lvt", W, "tt")) as data:
+        kept = {key: data[key] for key in data.files}
+    np.savez_compressed(tmp_path / "tt.npz", **kept)
+    with pytest.raises(LutError, match="is compressed"):
+        load(tmp_path / "tt.npz")
+
+
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(LutError, match="is missing"):
         load(tmp_path / "tt.npz")

@@ -1,4 +1,5 @@
 import json
+import struct
 import zipfile
 from functools import lru_cache
 from pathlib import Path
@@ -23,12 +24,12 @@ class Table:
         if not self.path.is_file():
             raise LutError(f"table file {self.path} is missing; make it with cabix lut")
         try:
-            with np.load(self.path, allow_pickle=False) as data:
-                self.meta = json.loads(str(data["meta"]))
-                self.axes = {"L": data["l"].astype(float), "VSB": data["vsb"].astype(float),
-                             "VDS": data["vds"].astype(float), "VGS": data["vgs"].astype(float)}
-                self.data = {name.upper(): data[name] for name in QUANTITIES}
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            arrays = _map(self.path)
+            self.meta = json.loads(str(arrays["meta"][()]))
+            self.axes = {"L": np.array(arrays["l"], float), "VSB": np.array(arrays["vsb"], float),
+                         "VDS": np.array(arrays["vds"], float), "VGS": np.array(arrays["vgs"], float)}
+            self.data = {name.upper(): arrays[name] for name in QUANTITIES}
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, struct.error) as error:
             raise LutError(f"table file {self.path} is not a cabix table: {error}") from None
         if self.meta.get("version") != VERSION:
             raise LutError(f"table file {self.path} is of version {self.meta.get('version')}, not {VERSION}")
@@ -36,8 +37,6 @@ class Table:
         for name, values in self.data.items():
             if values.shape != shape:
                 raise LutError(f"table file {self.path}: {name} has shape {values.shape}, not {shape}")
-            if not np.all(np.isfinite(values)):
-                raise LutError(f"table file {self.path}: {name} holds values that are not finite")
         for axis, values in self.axes.items():
             if len(values) > 1 and not np.all(np.diff(values) > 0):
                 raise LutError(f"table file {self.path}: the {axis} axis is not increasing")
@@ -45,6 +44,18 @@ class Table:
         self.w = float(self.meta["w"])
         self.corner = self.meta["corner"]["name"]
         self._slices = {}
+        self._slabs = {}
+
+    def slab(self, name, index):
+        """One quantity at one L of the table, read from the file and checked once."""
+        key = (name, int(index))
+        if key not in self._slabs:
+            values = np.array(self.data[name][int(index)], dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise LutError(f"table file {self.path}: {name} at L = {self.axes['L'][int(index)]:g} um "
+                               "holds values that are not finite")
+            self._slabs[key] = values
+        return self._slabs[key]
 
     def __repr__(self):
         return f"Table({self.dev}, w={self.w:g}, {self.corner})"
@@ -73,10 +84,10 @@ class Table:
             il, tl, ib, tb = int(il), float(tl), int(ib), float(tb)
             nl, nb = min(il + 1, len(self.axes["L"]) - 1), min(ib + 1, len(self.axes["VSB"]) - 1)
             plane = {}
-            for name, stored in self.data.items():
-                values = stored[np.ix_((il, nl), (ib, nb))].astype(float)
-                plane[name] = ((1 - tl) * ((1 - tb) * values[0, 0] + tb * values[0, 1])
-                               + tl * ((1 - tb) * values[1, 0] + tb * values[1, 1]))
+            for name in self.data:
+                low, high = self.slab(name, il), self.slab(name, nl)
+                plane[name] = ((1 - tl) * ((1 - tb) * low[ib] + tb * low[nb])
+                               + tl * ((1 - tb) * high[ib] + tb * high[nb]))
             self._slices[key] = plane
         return self._slices[key]
 
@@ -103,7 +114,7 @@ class Table:
     def values(self, L, VDS, VSB, VGS, names=None):
         """Stored quantities (all, or those named) at L and arrays of VDS, VSB and VGS, interpolated as lookup does."""
         vds, vsb, vgs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (VDS, VSB, VGS)))
-        volume = self._volume(L)
+        volume = self._volume(L, names or list(self.data))
         shape = tuple(len(self.axes[axis]) for axis in ("VSB", "VDS", "VGS"))
         terms = [(0, 1.0)]
         for axis, value, stride in (("VSB", vsb, shape[1] * shape[2]), ("VDS", vds, shape[2]), ("VGS", vgs, 1)):
@@ -115,17 +126,21 @@ class Table:
         return {name: sum(weight * volume[name].take(flat) for flat, weight in terms)
                 for name in (names or volume)}
 
-    def _volume(self, l):
-        """Every quantity on the VSB x VDS x VGS grid at one L."""
-        key = ("L", float(l))
-        if key not in self._slices:
-            index, fraction = self._place("L", l)
-            index, fraction = int(index), float(fraction)
-            upper = min(index + 1, len(self.axes["L"]) - 1)
-            self._slices[key] = {name: np.ascontiguousarray(values[index] if fraction == 0 else
-                                                            (1 - fraction) * values[index] + fraction * values[upper])
-                                 for name, values in self.data.items()}
-        return self._slices[key]
+    def _volume(self, l, names):
+        """Quantities on the VSB x VDS x VGS grid at one L."""
+        index, fraction = self._place("L", l)
+        index, fraction = int(index), float(fraction)
+        upper = min(index + 1, len(self.axes["L"]) - 1)
+        volume = {}
+        for name in names:
+            key = ("L", float(l), name)
+            if key not in self._slices:
+                if name not in self.data:
+                    raise LutError(f"{name} is not a stored quantity ({', '.join(sorted(self.data))})")
+                self._slices[key] = (self.slab(name, index) if fraction == 0 else
+                                     (1 - fraction) * self.slab(name, index) + fraction * self.slab(name, upper))
+            volume[name] = self._slices[key]
+        return volume
 
     def _solve(self, rows, key, target, l, vsb, vds):
         """VGS at which GM_ID or ID_W takes the asked value, on its monotonic branch."""
@@ -180,6 +195,44 @@ class Table:
             picked[name] = (1 - fraction) * low + fraction * high
         picked["VGS"] = vgs
         return self._ratio(out, picked)
+
+
+def _map(path):
+    """The arrays of an uncompressed .npz, mapped from the file rather than read whole.
+
+    A sizer reads one L of fourteen or more tables, so reading every array of
+    every table would take most of its run time.
+    """
+    arrays = {}
+    with zipfile.ZipFile(path) as archive, open(path, "rb") as handle:
+        for info in archive.infolist():
+            if info.compress_type != zipfile.ZIP_STORED:
+                raise ValueError(f"{info.filename} is compressed")
+            handle.seek(info.header_offset)
+            header = handle.read(30)
+            if header[:4] != b"PK\x03\x04":
+                raise ValueError(f"{info.filename} has no local header")
+            name_length, extra_length = struct.unpack("<HH", header[26:30])
+            handle.seek(info.header_offset + 30 + name_length + extra_length)
+            version = np.lib.format.read_magic(handle)
+            if version == (1, 0):
+                shape, fortran, dtype = np.lib.format.read_array_header_1_0(handle)
+            else:
+                shape, fortran, dtype = np.lib.format.read_array_header_2_0(handle)
+            if dtype.hasobject:
+                raise ValueError(f"{info.filename} holds objects")
+            offset = handle.tell()
+            size = int(np.prod(shape)) * dtype.itemsize
+            if offset + size > info.header_offset + 30 + name_length + extra_length + info.file_size:
+                raise ValueError(f"{info.filename} is shorter than its header says")
+            name = info.filename.removesuffix(".npy")
+            if size == 0 or not shape:
+                handle.seek(offset)
+                arrays[name] = np.frombuffer(handle.read(size), dtype=dtype).reshape(shape)
+            else:
+                arrays[name] = np.memmap(path, dtype=dtype, mode="r", offset=offset, shape=shape,
+                                         order="F" if fortran else "C")
+    return arrays
 
 
 @lru_cache(maxsize=64)

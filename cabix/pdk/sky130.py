@@ -280,13 +280,18 @@ def kit_root():
 
 
 @lru_cache(maxsize=None)
+def _model_text(path):
+    if not path.is_file():
+        raise RuntimeError(f"model file {path} is missing")
+    return path.read_text()
+
+
+@lru_cache(maxsize=None)
 def model_bins(name):
     """Bins of W per finger and L (um) of a device, read from the kit's model file."""
     dev = device(name)
     path = kit_root() / "libs.tech" / "combined" / dev.model_file
-    if not path.is_file():
-        raise RuntimeError(f"model file {path} is missing")
-    text = path.read_text()
+    text = _model_text(path)
 
     body = re.search(rf"^\.subckt\s+{dev.model}\s+d g s b\b.*?^\.ends", text, re.M | re.S)
     if not body:

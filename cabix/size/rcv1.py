@@ -103,8 +103,8 @@ class Plane:
         for axis in (self.vgs, self.vds, self.vsb):
             if len(axis) < 2 or not np.allclose(np.diff(axis), axis[1] - axis[0], atol=1e-9):
                 raise LutError(f"table {table.path}: the sizer needs evenly spaced VGS, VDS and VSB axes")
-        self.flat = {name: np.ascontiguousarray(values[match[0]]).ravel() for name, values in table.data.items()}
-        shape = table.data["ID"][match[0]].shape
+        self.flat = {name: table.slab(name, match[0]).ravel() for name in table.data}
+        shape = table.data["ID"].shape[1:]
         self.offsets = [(db, dd, dg, (db * shape[1] + dd) * shape[2] + dg)
                         for db in (0, 1) for dd in (0, 1) for dg in (0, 1)]
         self.strides = (shape[1] * shape[2], shape[2])
