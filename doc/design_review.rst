@@ -29,9 +29,13 @@ Findings of the design review
        follows the input common mode. The sizer solves the whole chain at all
        seven corners together and places the NAND2 trip point above the low
        level of RCV-2.
-     - ``cabix size rcv2`` refusing the old topologies with corner and
-       millivolts, ``rcv_ac`` node voltages at all seven corners and
-       ``rcv_eye`` at ss_cold and ff_hot. Not built yet. Pending as
+     - Part built. ``cabix size rcv2 --topology lvt`` and ``--topology
+       complementary`` exit non-zero and name the corner and the missing
+       millivolts (``test_old_topologies_have_no_point``), and the native
+       run prints why both have no point
+       (``test_native_run_says_why_the_others_have_no_point``). The
+       ``rcv_ac`` node voltages at all seven corners and ``rcv_eye`` at
+       ss_cold and ff_hot are not built yet. Pending as
        ``cabix:review:1`` and ``rx_tile:spec:eye_opening``.
    * - 2. RCV-1 in triode at ff_hot
      - major
@@ -42,8 +46,12 @@ Findings of the design review
      - A half-circuit replica servoes the RCV-1 tail so that the output common
        mode tracks the source voltage less VDSsat plus 50 mV, capped at
        0.40 V. The sizer picks device, L and well tie from the corner LUTs.
-     - A sizer unit test on the ff_hot and ss_cold tables and ``rcv_ac`` at
-       ff_hot printing VS1 minus VOC1. Not built yet. Pending as
+     - Part built. The RCV-1 sizer on the ff_hot and ss_cold tables
+       prints VS1 minus VOC1 and the pair's margin for a point that holds
+       (``test_finding_2_point_that_holds_prints_vs1_minus_voc1_and_margin``)
+       and names ff_hot for a VOC that leaves it in triode
+       (``test_finding_2_voc_that_leaves_ff_hot_in_triode_names_ff_hot``).
+       ``rcv_ac`` at ff_hot is not built yet. Pending as
        ``cabix:review:2`` and ``rx_tile:spec:rcv1_gain``.
    * - 3. RCV-2 bandwidth and its load on RCV-1
      - major
@@ -54,10 +62,14 @@ Findings of the design review
      - RCV-2 is sized for its real load of about 20 fF (NAND2 input and
        wire). The RCV-1 bandwidth check counts the input capacitance of RCV-2
        from the LUT.
-     - A unit test in which 50 fF at 40 uA reports no design point at 125 C
-       and names the gm/ID ceiling, and ``cabix size rcv1 --check`` showing
-       350 MHz or more at ss_hot and ff_hot. Not built yet. Pending as
-       ``cabix:review:3``.
+     - Part built. 50 fF under a 40 uA cap reports no design point at the
+       three 125 C corners and names the gm/ID ceiling
+       (``test_50_ff_under_40_ua_has_no_point_at_125_c``). ``cabix size
+       rcv1 --check`` with the sized RCV-2 as load gives 174 MHz at ss_hot
+       and 331 MHz at ff_hot, short of 350 MHz. That test
+       (``test_rcv1_bandwidth_with_the_sized_rcv2_is_350_mhz_at_the_hot_corners``)
+       stays in as a listed miss. Pending as ``cabix:review:3`` and
+       ``cabix:miss:rcv1_bandwidth_with_rcv2``.
    * - 4. LDO droop above 60 mV
      - major
      - At 125 C the 200 um native pass device is in moderate inversion, so a
@@ -68,10 +80,11 @@ Findings of the design review
        currents are steered into a dummy on VDDRX. The pass width comes from
        the LUT at every corner, the native LUT starts at VGS = -0.6 V and a
        fast gate path is added.
-     - The ldo bench at the three 125 C corners in both EN states, a pass
-       sizer test that fails below the floor and the ``pass_half`` fault run.
-       Not built yet. Pending as ``cabix:review:4`` and
-       ``rx_tile:spec:droop``.
+     - Part built. ``cabix size pass`` with a 30 mV budget at the three
+       125 C corners fails and names ss_hot and its step at the finger cap
+       (``test_droop_budget_below_the_floor_fails``). The ldo bench in both
+       EN states and the ``pass_half`` run are not built yet. Pending as
+       ``cabix:review:4`` and ``rx_tile:spec:droop``.
    * - 5. Planted faults that could not be caught
      - major
      - Removing a guard ring also removes what the ring check looks for.
@@ -105,12 +118,20 @@ Findings of the design review
        millivolts and writes no sizes file. Bins are checked before ngspice
        starts, and Algorithm 3 has a finger cap and rejects a zero or
        non-numeric Rreq.
-     - Part built. The kit tests show that a size outside the model bins
-       fails at once and names the limit, for ``pfet_01v8_lvt`` at
-       L = 0.30 um (``test_pfet_lvt_short_gate_names_the_limit``) and for
-       ``nfet_03v3_nvt`` at L = 1.0 um
-       (``test_native_long_gate_names_the_limit``). The sizers and the LUT are
-       not built yet. Pending as ``cabix:review:6``.
+     - Built. ``cabix lut --dev nfet_03v3_nvt --l 0.35,1.0`` fails before
+       ngspice starts (``test_native_lengths_outside_the_bins_fail_at_once``),
+       as does ``--dev nokit`` (``test_unknown_device_fails_naming_it``). A
+       lookup at a VDS outside the table names the axis and its range
+       (``test_lookup_outside_the_table_names_the_axis``), a garbled table
+       fails (``test_a_garbled_table_fails``) and a native lookup at
+       VGS = -0.1 V returns a value
+       (``test_native_table_reaches_negative_gate_voltage``). ``cabix size
+       rcv1 --areq 2.5 --voc 0.6`` exits non-zero, names the device, the
+       corner and the millivolts and writes no sizes file
+       (``test_example_has_no_design_point_and_names_device_corner_and_millivolts``).
+       ``cabix size pass --rreq 0``, ``-5``, ``abc`` and ``nan`` fail before
+       any table is read (``test_bad_rreq_fails_before_any_table``), and the
+       finger cap ends the loop (``test_finger_cap_names_the_corner_and_its_ron``).
    * - 7. CI time over budget
      - major
      - Counted from the limits file, CI takes 66 to 77 minutes. The ldo bench
@@ -225,9 +246,12 @@ that review, and 22 and 23 from a second round of the studies.
      - The receiver rows are also held at the six corners away from 27 C
        with the kit's coefficients applied to every xhigh_po device of
        the extracted netlist, as rows of our own at the same limits.
-     - A unit test of the correction against a hand calculation at -40 C
-       and 125 C, and the corrected rows at every temperature corner.
-       Not built yet. Pending as ``cabix:review:13``.
+     - Part built. The kit's tc1 and tc2, read from its model file and
+       applied to body and heads, match a hand calculation at -40 C and
+       125 C for 2000 and 2300 Ohm/sq
+       (``test_finding_13_tempco_view_against_the_hand_calculation``), and
+       the RCV-1 sizer holds both views at every corner. The corrected
+       receiver rows are not built yet. Pending as ``cabix:review:13``.
    * - 14. Narrow load strips and the offset row
      - major
      - A 12 kOhm load in 0p35 strips has about 0.6 um2 of body and about
@@ -271,10 +295,13 @@ that review, and 22 and 23 from a second round of the studies.
      - The RCV-1 tail is biased from a replica of the load resistor, so
        VOC1 does not follow the resistor's spread in either view. The
        sizer checks headroom and gain in both views.
-     - ``rcv_ac`` in both resistor views at all corners, printing the
-       pair's margin, and ``rcv1_gain`` at ff_hot with its margin. Not
-       built yet. Pending as ``cabix:review:17`` and
-       ``rx_tile:spec:rcv1_gain``.
+     - Part built. The RCV-1 sizer holds headroom and gain in both views
+       at every corner, a replica tail keeps VOC1 equal in both
+       (``test_replica_tail_holds_voc_in_both_views``) and a mirrored tail
+       puts the ff_hot VOC1 of the tempco view at 0.8 of the kit's
+       (``test_mirror_tail_puts_ff_hot_voc_lower_in_the_tempco_view``).
+       ``rcv_ac`` in both views is not built yet. Pending as
+       ``cabix:review:17`` and ``rx_tile:spec:rcv1_gain``.
    * - 18. pass_half and the droop row
      - major
      - Halving the native lowered droop at every corner run, since the

@@ -6,6 +6,7 @@ Layout primitives for SKY130 drawn with klayout.db on our own device rows, each 
 
 ```
 make        # Python environment in .venv, then every gallery cell into build/gallery
+make lut    # gm/ID tables of the specification's sweep and of the sizers' examples, into build/lut
 make check  # cabix check on the gallery's ringed pairs, common-centroid mirrors and resistor arrays
 make test   # pytest, make check, then signoff run on every configuration in signoff/
 ```
@@ -19,7 +20,7 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 | Configuration | What it signs off |
 | --- | --- |
 | `signoff/primitives.toml` | the primitive gallery: DRC, LVS and extraction of every cell, the extracted 1:4 mirror's ratio, the 6-segment resistor array and the 16-unit MIM array against the kit's own devices at tt, ss_cold and ff_hot, and the faults that `make check` must catch |
-| `signoff/rx_tile.toml` | the tile against the locked specification in `signoff/rx_tile.limits.toml` |
+| `signoff/rx_tile.toml` | the tile against the locked specification in `signoff/rx_tile.limits.toml`, with the `lut` bench that holds the sizers' predictions against ngspice on the extracted `lut_devices` cell |
 
 `signoff/pending` lists every row, cell and fault of the specification that is not built or not met yet.
 
