@@ -11,6 +11,51 @@ HOME, pinned to two cores::
 the Makefile writes its time to ``build/steps.txt``, which CI prints with the
 whole run's time.
 
+Run on commit 5a9b2a0
+---------------------
+
+This is the tables issue's CI. It adds ``make lut`` (the specification's
+sweep and the three sizers' examples, which sweep every table they read),
+the sizer tests, the ``lut_devices`` cell and the ``lut`` bench at seven
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What runs
+     - Time
+   * - gallery
+     - the 36 gallery cells, after the Python environment
+     - 1 s
+   * - lut
+     - ``cabix lut`` of the specification, 21 sweeps, then ``cabix size
+       rcv1``, ``rcv2`` and ``pass`` with the lut bench's requests, which
+       run 70 more sweeps and measure the xhigh_po strip at 7 corners. A
+       table that gains a length is swept again whole, which costs 21 of
+       those sweeps
+     - 146 s
+   * - pytest
+     - 435 cases and 1 listed miss, with the tables that the sizer tests
+       read beyond those of ``make lut``
+     - 113 s
+   * - check
+     - ``cabix check`` on the 9 checked cells
+     - 2 s
+   * - signoff-primitives
+     - ``signoff run signoff/primitives.toml``, as before
+     - 24 s
+   * - blocks
+     - the ``lut_devices`` cell
+     - 0 s
+   * - signoff-rx_tile
+     - ``signoff run signoff/rx_tile.toml``, DRC, LVS and extraction of
+       ``lut_devices`` and the ``lut`` bench at 7 corners
+     - 22 s
+   * - total
+     - wall time of ``make -k test``, with the Python environment
+     - 321 s
+
 Run on commit a7b14a9
 ---------------------
 

@@ -142,9 +142,9 @@ Findings of the design review
        that adds runs records a CI run pinned to two cores with the time of
        each step.
      - A ``taskset -c 0,1`` CI run with step times, under 60 minutes. Part
-       built. Our CI timing note records a two-core run of the first issue
-       only (the primitives gallery). The tile runs are not built yet.
-       Pending as ``cabix:review:7``.
+       built. Our CI timing note records two-core runs of the primitives
+       gallery and of the tables and sizers (321 s on commit 5a9b2a0). The
+       tile runs are not built yet. Pending as ``cabix:review:7``.
    * - 8. LDO loop figures that did not agree
      - minor
      - A 20 uA OTA on a 2 to 3 pF gate reaches 7 to 16 MHz, not 10 to 30 MHz,

@@ -331,3 +331,119 @@ ss_hot.
    ss_hot    1.62   0.42   0.27          3.376    124.4   ok   -0.2158   -0.1576     58.2         66.6       42.8    ok
    ff_cold   1.98   0.78   0.63         11.034     70.7   ok   -0.0819   -0.0503     31.5         34.7       25.7    ok
    ff_hot    1.98   0.78   0.63         10.031     77.8   ok   -0.3759   -0.3218     54.1         60.4       44.5    ok
+
+Check errors
+~~~~~~~~~~~~
+
+The largest error of each kind over the seven corners, from the three
+``--check`` runs above on commit d698547. The current rows are those of the
+side held at the predicted bias. Every other current of the decks is set by
+an ideal source and agrees by construction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gain
+     - Current
+     - Bandwidth
+     - Voltage
+   * - ``rcv1 --areq 2.5 --voc 0.28``
+     - 0.45 % (ff_cold)
+     - 1.52 % (ss_cold)
+     - 0.61 % (ff_hot)
+     - 0.09 % (VS1)
+   * - ``rcv2 --areq 5 --cl 20f --l 0.57``
+     - 0.47 % (ss_cold)
+     - 1.00 % (ff_cold)
+     - 1.14 % (ss_cold)
+     - 0.14 % (tail node)
+   * - ``rcv2 --areq 5 --cl 50f``, the point shown
+     - 0.50 % (ff_hot)
+     - 2.19 % (ss_cold)
+     - 1.10 % (tt_cold)
+     - 0.44 % (tail node)
+   * - ``pass --dev nfet_03v3_nvt --rreq 646``
+     - 0.01 % (follower gain)
+     - 0.00 %
+     -
+     - 0.56 % (VGS step, ff_cold)
+
+The pass device's current at the gate rule falls on a table point, so it
+agrees to the last digit. The receiver's bias currents fall between points
+on all three voltage axes, so theirs show the tables' interpolation error,
+which stays under 2.2 %.
+
+The chain
+---------
+
+The sizers solve the receiver in order. RCV-2 reads RCV-1's VOC1 per corner
+and view as its VIC, and RCV-1 reads RCV-2's sized pair as its load.
+
+- With the RCV-2 of the 20 fF run as its load, RCV-1 of the 0.28 V run
+  reaches 174 MHz at ss_hot and 331 MHz at ff_hot in its ``--check`` run.
+  Finding 3 asks for 350 MHz or more at both, so
+  ``test_rcv1_bandwidth_with_the_sized_rcv2_is_350_mhz_at_the_hot_corners``
+  stays in as the listed miss ``cabix:miss:rcv1_bandwidth_with_rcv2``. The
+  25 fingers a side and the 12.2 kOhm loads set it. The eye bench will show
+  whether the receiver needs more.
+- RCV-1 at VOC1 = 0.28 V holds the gain at ff_hot with 0 mV of headroom
+  margin in the kit view and 0.004 of gain in the tempco view. The
+  architecture's tracking VSET and larger pair are the way to margin there.
+- RCV-2's only lengths with a point, 0.56 to 0.59 um, lie in the native's
+  shorter model bin, 10 to 40 nm from its edge.
+- RCV-2 draws 87 uA of tail current for the 20 fF load, above the planning
+  figure of 52 to 55 uA. Its bandwidth at ss_hot sets that current.
+
+Sign-off rows
+-------------
+
+The stretch rows ``lut_gain_err`` and ``lut_current_err`` come from the
+``lut`` bench of ``signoff/rx_tile.toml``. At each corner,
+``benches/lut.sh`` runs the three sizers with the requests above, each
+with ``--check`` at that corner on ``$SIGNOFF_HEADER``, and prints the
+largest gain and current errors of the three.
+
+signoff measures a bench on a cell, so the bench measures ``lut_devices``,
+one finger a side of each device the sizers check (the RCV-1 pair, the
+RCV-2 pair and mirror and the pass device) drawn from our DiffPair and
+GuardRing. signoff runs DRC, LVS and extraction on it, and the check decks
+take each finger's drain and source junctions from its extracted netlist.
+``test_lut_devices_draws_every_finger_the_bench_checks`` keeps the cell in
+step with the bench's requests.
+
+In the two-core CI run on commit 5a9b2a0 both rows print at all seven
+corners. ``lut_gain_err_pct`` reads 0.19 to 0.47 % and
+``lut_current_err_pct`` 0.18 to 1.52 %, both worst at ss_cold, against the
+stretch bar of 5 %.
+
+Speed
+-----
+
+Wall times on this machine's 8 cores, median of three runs on commit
+d698547.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Time
+   * - ``cabix lut --dev pfet_01v8_lvt --l 0.35,0.5,1.0 --vdd 1.2``, 21
+       sweeps
+     - 5.9 s (17.8 s pinned to two cores)
+   * - ``cabix size rcv1 --areq 2.5 --voc 0.6`` from cached tables
+     - 0.94 s
+   * - ``cabix size rcv1 --areq 2.5 --voc 0.28``
+     - 0.92 s
+   * - ``cabix size rcv2 --areq 5 --cl 50f``
+     - 2.6 s
+   * - ``cabix size rcv2 --areq 5 --cl 20f --l 0.57 --rcv1 ...``
+     - 2.3 s
+   * - ``cabix size pass --dev nfet_03v3_nvt --rreq 646``
+     - 0.80 s
+
+The sweep meets its aim of 90 s. RCV-1 and the pass device meet the aim of
+1 s per sizer and RCV-2 does not. It holds three topologies at seven corners
+from 42 tables, and most of its time goes to Newton steps on the tables and
+to reading one length of each. A table is mapped from its file and read one
+length at a time, so a sizer reads only the lengths it sizes.
