@@ -98,17 +98,21 @@ def tables(dev, w, l, corners, vdd, vsb=0.6, root=LUT_ROOT, jobs=None):
     missing = [corner for corner in corners
                if not _table_holds(sweep.table_path(root, dev, w, corner.name), l, vdd, vsb)]
     if missing:
-        # A table of other lengths or a smaller range is swept again whole, with the union,
-        # so that sizers asking for different ranges do not replace each other's lengths
-        lengths, top, bulk = {float(l)}, vdd, vsb
+        # A table that gains a length keeps its range and its other lengths; one whose range
+        # grows is swept again whole, so sizers asking for different ranges share it
+        olds = []
         for corner in missing:
             try:
-                old = load(sweep.table_path(root, dev, w, corner.name))
+                olds.append(load(sweep.table_path(root, dev, w, corner.name)))
             except LutError:
                 continue
-            lengths |= {float(value) for value in old.axes["L"]}
+        lengths, top, bulk = {float(l)}, vdd, vsb
+        for old in olds:
             top = max(top, float(old.axes["VGS"][-1]), float(old.axes["VDS"][-1]))
             bulk = max(bulk, float(old.axes["VSB"][-1]))
+        for old in olds:
+            if min(old.axes["VGS"][-1], old.axes["VDS"][-1]) < top - 1e-6 or old.axes["VSB"][-1] < bulk - 1e-6:
+                lengths |= {float(value) for value in old.axes["L"]}
         names = ", ".join(corner.name for corner in missing)
         sizes = ", ".join(f"{value:g}" for value in sorted(lengths))
         print(f"cabix size: sweeping {dev} W {w:g} um L {sizes} um to {top:g} V at {names}", file=sys.stderr)
