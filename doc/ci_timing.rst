@@ -11,7 +11,7 @@ HOME, pinned to two cores::
 the Makefile writes its time to ``build/steps.txt``, which CI prints with the
 whole run's time.
 
-Run on commit 5a9b2a0
+Run on commit 0d26526
 ---------------------
 
 This is the tables issue's CI. It adds ``make lut`` (the specification's
@@ -27,34 +27,34 @@ corners.
      - Time
    * - gallery
      - the 36 gallery cells, after the Python environment
-     - 1 s
+     - 2 s
    * - lut
      - ``cabix lut`` of the specification, 21 sweeps, then ``cabix size
        rcv1``, ``rcv2`` and ``pass`` with the lut bench's requests, which
-       run 70 more sweeps and measure the xhigh_po strip at 7 corners. A
-       table that gains a length is swept again whole, which costs 21 of
-       those sweeps
-     - 146 s
+       run 63 more sweeps and measure the xhigh_po strip at 7 corners. Seven
+       of them sweep the RCV-2 pair's table again, since RCV-2 asks it for
+       a larger VSB range than RCV-1 does
+     - 166 s
    * - pytest
      - 435 cases and 1 listed miss, with the tables that the sizer tests
        read beyond those of ``make lut``
-     - 113 s
+     - 68 s
    * - check
      - ``cabix check`` on the 9 checked cells
      - 2 s
    * - signoff-primitives
      - ``signoff run signoff/primitives.toml``, as before
-     - 24 s
+     - 25 s
    * - blocks
      - the ``lut_devices`` cell
-     - 0 s
+     - 1 s
    * - signoff-rx_tile
      - ``signoff run signoff/rx_tile.toml``, DRC, LVS and extraction of
        ``lut_devices`` and the ``lut`` bench at 7 corners
-     - 22 s
+     - 23 s
    * - total
      - wall time of ``make -k test``, with the Python environment
-     - 321 s
+     - 300 s
 
 Run on commit a7b14a9
 ---------------------

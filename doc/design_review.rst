@@ -143,7 +143,7 @@ Findings of the design review
        each step.
      - A ``taskset -c 0,1`` CI run with step times, under 60 minutes. Part
        built. Our CI timing note records two-core runs of the primitives
-       gallery and of the tables and sizers (321 s on commit 5a9b2a0). The
+       gallery and of the tables and sizers (300 s on commit 0d26526). The
        tile runs are not built yet. Pending as ``cabix:review:7``.
    * - 8. LDO loop figures that did not agree
      - minor

@@ -140,6 +140,9 @@ with the largest error of each kind (``gain_err_pct``, ``current_err_pct``,
 ``bandwidth_err_pct``, ``voltage_err_pct``). A deck that fails or prints no
 figure stops the sizer before the sizes file is written.
 
+The printed tables below come from runs on commit d698547, with the tables
+that ``make lut`` sweeps.
+
 RCV-1
 ~~~~~
 
@@ -412,7 +415,7 @@ take each finger's drain and source junctions from its extracted netlist.
 ``test_lut_devices_draws_every_finger_the_bench_checks`` keeps the cell in
 step with the bench's requests.
 
-In the two-core CI run on commit 5a9b2a0 both rows print at all seven
+In the two-core CI run on commit 0d26526 both rows print at all seven
 corners. ``lut_gain_err_pct`` reads 0.19 to 0.47 % and
 ``lut_current_err_pct`` 0.18 to 1.52 %, both worst at ss_cold, against the
 stretch bar of 5 %.
