@@ -140,8 +140,6 @@ def _draw(cell, kind, box, net, tracks, track_left, well_inside, clearance=None,
         cell.box("met2", left, y - height // 2, start, y + height // 2)
         if port == net:
             via1(cell, x1 + width // 2, y)
-        if port in pinned:
-            continue
         pinned.add(port)
         cell.pin(port, "met2", left, y - height // 2, left + 400, y + height // 2)
     if net not in pinned:

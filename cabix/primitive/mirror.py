@@ -33,13 +33,23 @@ def mirror_pattern(ratio, pattern):
 
 
 def Mirror(dev="nfet_01v8_lvt", w=2.0, l=1.0, ratio=(1, 1), pattern="common_centroid", dummies=0, taps=True,
-           ring=None, name=None):
-    """Current mirror in one finger row; the diode A sets the gate of the output B."""
-    letters = mirror_pattern(tuple(ratio), pattern)
+           ring=None, name=None, units=1, diode=True):
+    """Current mirror in one finger row; the diode A sets the gate of the output B.
+
+    units repeats the ratio's pattern, each copy mirrored, so ratio (1, 1) with
+    units=8 gives 16 fingers a side. With diode=False the input A is a current
+    source too: both sides share the gate port G and A's drain is IN.
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"Mirror: units must be a whole number of pattern copies, one or more, not {units!r}")
+    unit = mirror_pattern(tuple(ratio), pattern)
+    letters = "".join(unit if index % 2 == 0 else unit[::-1] for index in range(units))
     ring = ring or default_ring(dev)
-    name = name or f"mirror_{dev}_{ratio[0]}to{ratio[1]}"
+    name = name or f"mirror_{dev}_{ratio[0]}to{ratio[1]}" + (f"_x{units}" if units > 1 else "")
+    gate = "IN" if diode else "G"
+    ports = ["IN", "OUT", "S", "B"] if diode else ["IN", "OUT", "G", "S", "B"]
     return build_row(
         name, "Mirror", dev, w, l, letters,
-        source="S", drains={"A": "IN", "B": "OUT"}, gates={"A": "IN", "B": "IN"}, body="B",
-        dummies=dummies, taps=taps, ring=ring, ports=["IN", "OUT", "S", "B"], style=pattern,
+        source="S", drains={"A": "IN", "B": "OUT"}, gates={"A": gate, "B": gate}, body="B",
+        dummies=dummies, taps=taps, ring=ring, ports=ports, style=pattern,
     )

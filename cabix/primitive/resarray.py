@@ -20,11 +20,15 @@ class ResRow:
 
 
 def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, connect="series", points=None,
-             taps=True, ring=None, name=None):
+             taps=True, ring=None, name=None, chains=None):
     """Equal poly resistor strips side by side, wired in series (a meander) or in parallel on met1.
 
     Ports are the ends P and M, the body B, then one port for each named tap
     point of a series array; points={"MID": 3} is the node after segment 3.
+    chains splits the strips into separate series strings that share one array,
+    each a list of its node names from end to end (None for an inner node the
+    caller leaves unnamed); their named nodes and B are then the ports, and a
+    node named in two strings has a track of its own at each.
     """
     kind = sky130.resistor(dev)
     width_key = kind.width_rule(w)
@@ -46,11 +50,17 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
     ring = ring or "ptap"
     if ring not in RINGS:
         raise ValueError(f"ResArray: ring {ring!r} is not one of {', '.join(RINGS)}")
-    nodes = _nodes(segments, connect, points or {})
+    if chains is None:
+        nodes = _nodes(segments, connect, points or {})
+        strings = [nodes]
+        names = list(PORTS + tuple(points or {}))
+    else:
+        strings, named = _chains(chains, segments, connect, points)
+        names = ["B"] + [n for n in named if n != "B"]
 
     tag = f"{w:.2f}".replace(".", "p")
     cell = Cell(name or f"resarray_{dev}_{tag}_{connect}{segments}")
-    for port in PORTS + tuple(points or {}):
+    for port in names:
         cell.add_port(port)
 
     # STRIPS
@@ -63,30 +73,35 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
     left, right = strips[0].x1, strips[-1].x2
 
     # WIRING ON MET1
-    # ends[net] holds (side, x, y) of the met1 where that net leaves for its track
-    ends = {}
+    # ends holds (net, side, x, y) of the met1 where a net leaves for its track
+    ends = []
     if connect == "series":
-        for index, res in enumerate(active):
-            if index == 0:
-                ends[nodes[0]] = ("below", res.middle, res.bottom[1])
-            if index == len(active) - 1:
-                side, y = ("above", res.top[3]) if index % 2 == 0 else ("below", res.bottom[1])
-                ends[nodes[-1]] = (side, res.middle, y)
-                continue
-            following = active[index + 1]
-            top = index % 2 == 0
-            box = res.top if top else res.bottom
-            cell.box("met1", res.x1, box[1], following.x2, box[3])
-            middle = (res.x2 + following.x1) // 2
-            ends[nodes[index + 1]] = ("above", middle, box[3]) if top else ("below", middle, box[1])
+        first = 0
+        for string in strings:
+            chain = active[first:first + len(string) - 1]
+            first += len(chain)
+            for index, res in enumerate(chain):
+                if index == 0:
+                    ends.append((string[0], "below", res.middle, res.bottom[1]))
+                if index == len(chain) - 1:
+                    side, y = ("above", res.top[3]) if index % 2 == 0 else ("below", res.bottom[1])
+                    ends.append((string[-1], side, res.middle, y))
+                    continue
+                following = chain[index + 1]
+                top = index % 2 == 0
+                box = res.top if top else res.bottom
+                cell.box("met1", res.x1, box[1], following.x2, box[3])
+                middle = (res.x2 + following.x1) // 2
+                ends.append((string[index + 1], "above", middle, box[3]) if top
+                            else (string[index + 1], "below", middle, box[1]))
     else:
         bottom, top = active[0].bottom, active[0].top
         cell.box("met1", active[0].x1, bottom[1], active[-1].x2, bottom[3])
         cell.box("met1", active[0].x1, top[1], active[-1].x2, top[3])
         half = len(active) // 2
         middle = active[half].middle if len(active) % 2 else (active[half - 1].x2 + active[half].x1) // 2
-        ends["P"] = ("below", middle, bottom[1])
-        ends["M"] = ("above", middle, top[3])
+        ends.append(("P", "below", middle, bottom[1]))
+        ends.append(("M", "above", middle, top[3]))
 
     # Each dummy is one met1 plate from end to end, on the body
     body_stubs = []
@@ -124,10 +139,10 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
 
     # TRACK ORDER
     ports = [p.name for p in cell.ports]
-    ends = {net: end for net, end in ends.items() if net in ports}
-    above = [net for net in nodes if net in ends and ends[net][0] == "above"]
-    below = [net for net in nodes if net in ends and ends[net][0] == "below"]
-    if body_stubs:
+    ends = [end for end in ends if end[0] in ports]
+    above = list(dict.fromkeys(net for net, side, _, _ in ends if side == "above" and net != "B"))
+    below = list(dict.fromkeys(net for net, side, _, _ in ends if side == "below" and net != "B"))
+    if body_stubs or any(net == "B" for net, _, _, _ in ends):
         above.append("B")
 
     height, _ = track_pitch()
@@ -135,7 +150,9 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
 
     # STUBS TO TRACKS
     stub_half = nm(rule("via_size")) // 2 + nm(rule("met1_enclose_via"))
-    for net, (side, x, y) in ends.items():
+    for net, side, x, y in ends:
+        if net == "B":
+            side = "above"
         target = track_y[(side, net)]
         cell.box("met1", x - stub_half, min(y, target), x + stub_half, max(y, target))
         via1(cell, x, target)
@@ -155,8 +172,11 @@ def ResArray(dev="res_xhigh_po", w=0.35, length=5.0, segments=6, dummies=True, c
     # DEVICES
     model = kind.model(w)
     if connect == "series":
-        for index in range(segments):
-            cell.devices.append(PolyResistor(f"R{index + 1}", model, nodes[index], nodes[index + 1], "B", length))
+        count = 0
+        for string in strings:
+            for index in range(len(string) - 1):
+                count += 1
+                cell.devices.append(PolyResistor(f"R{count}", model, string[index], string[index + 1], "B", length))
     else:
         for index in range(segments):
             cell.devices.append(PolyResistor(f"R{index + 1}", model, "P", "M", "B", length))
@@ -194,3 +214,32 @@ def _nodes(segments, connect, points):
             raise ValueError(f"ResArray: tap point {port} = {node} takes the name of node {nodes.index(port)}")
         nodes[node] = port
     return nodes
+
+
+def _chains(chains, segments, connect, points):
+    """Node names of each string of a split array; unnamed inner nodes get names of their own."""
+    if connect != "series" or points:
+        raise ValueError("ResArray: chains split a series array and replace its tap points")
+    if not isinstance(chains, (list, tuple)) or not chains:
+        raise ValueError(f"ResArray: chains must be a list of node lists, not {chains!r}")
+    strings = []
+    for number, chain in enumerate(chains):
+        if not isinstance(chain, (list, tuple)) or len(chain) < 2:
+            raise ValueError(f"ResArray: chain {number + 1} {chain!r} needs two nodes or more")
+        if chain[0] is None or chain[-1] is None:
+            raise ValueError(f"ResArray: chain {number + 1} must name both of its ends")
+        string = []
+        for index, node in enumerate(chain):
+            if node is None:
+                string.append(f"chain{number + 1}_{index}")
+                continue
+            if not isinstance(node, str) or not node.replace("_", "").isalnum() or node.startswith("chain"):
+                raise ValueError(f"ResArray: node name {node!r} of chain {number + 1} must be letters, "
+                                 "digits and underscores, and not begin with 'chain'")
+            string.append(node)
+        strings.append(string)
+    total = sum(len(string) - 1 for string in strings)
+    if total != segments:
+        raise ValueError(f"ResArray: the chains hold {total} segments, but segments = {segments}")
+    named = dict.fromkeys(node for chain in chains for node in chain if node is not None)
+    return strings, list(named)

@@ -12,7 +12,9 @@ def default_ring(dev):
 
 
 def track_pitch():
-    height = nm(rule("via_size")) + 2 * nm(rule("met2_enclose_via"))
+    """Height and pitch of the met2 tracks; a track holds a via2 from above anywhere along it."""
+    height = max(nm(rule("via_size")) + 2 * nm(rule("met2_enclose_via")),
+                 nm(rule("via2_size")) + 2 * nm(rule("met2_enclose_via2")))
     return height, height + nm(rule("met2_space"))
 
 
@@ -28,7 +30,7 @@ def track_positions(above, below, first_above, first_below):
 
 
 def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
-              dummies, taps, ring, ports, style=None):
+              dummies, taps, ring, ports, style=None, marker=True):
     """Draw one finger row and route every net to a met2 track labelled as a port.
 
     Gate nets run on tracks above the row, source and drain nets below it, and
@@ -120,7 +122,8 @@ def build_row(name, primitive, dev, w, l, letters, source, drains, gates, body,
     kind = f"{primitive} {style}" if style else primitive
 
     # The marker stands at the centre of the row's diffusion, where cabix check looks for the row
-    cell.marker(f"cabix {kind} pattern={full} ring={ring}", snap(row.right // 2), snap(nm(w) // 2))
+    if marker:
+        cell.marker(f"cabix {kind} pattern={full} ring={ring}", snap(row.right // 2), snap(nm(w) // 2))
     cell.row = row
     cell.tracks = track_y
     cell.track_left = x1
