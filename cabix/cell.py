@@ -198,8 +198,8 @@ class Cell:
         lines.append("T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}")
         return "\n".join(lines) + "\n"
 
-    def schematic(self):
-        return schematic.schematic(self)
+    def schematic(self, note=None):
+        return schematic.schematic(self, note)
 
     def check_ports(self):
         for p in self.ports:

@@ -67,8 +67,11 @@ def stub(x, y, dx, dy):
     return x, y + math.copysign(STUB, dy)
 
 
-def schematic(cell):
+def schematic(cell, note=None):
+    """xschem schematic of a cell's devices on labelled nets; note is a text line above them."""
     lines = []
+    if note:
+        lines.append(f"T {{{note}}} {PORT_X} {-4 * PORT_PITCH} 0 0 0.4 0.4 {{}}")
     names = []
     labels = 0
 
