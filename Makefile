@@ -9,9 +9,12 @@ BIN := $(VENV)/bin
 CABIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m cabix.cli
 CONFIGS := primitives rx_tile
 
-.PHONY: all env gallery blocks lut test pytest check signoff $(addprefix signoff-,$(CONFIGS)) clean
+BLOCKS := rcv1 rcv2 nand_buffer receiver
+SAMPLES ?= 200
 
-all: gallery
+.PHONY: all env gallery blocks rx_tile lut test pytest check drc lvs pex mc signoff $(addprefix signoff-,$(CONFIGS)) clean
+
+all: gallery rx_tile
 
 # Each step's time goes to build/steps.txt, which CI prints
 define timed
@@ -31,8 +34,15 @@ $(BIN)/cabix: pyproject.toml
 gallery: env
 	$(call timed,gallery,$(BIN)/cabix gallery --out build/gallery >/dev/null)
 
-blocks: env
+blocks: env rx_tile
 	$(call timed,blocks,$(BIN)/python blocks/lut_devices/layout.py --out build/blocks/lut_devices >/dev/null)
+
+# The receiver's blocks from their committed sizes; xschem's netlist of each committed schematic is the LVS reference
+rx_tile: env
+	$(call timed,rx_tile,for block in $(BLOCKS); do \
+		$(BIN)/python blocks/$$block/layout.py --out build/blocks/$$block >/dev/null \
+		&& $(BIN)/python -m cabix.xschem blocks/$$block/$$block.sch build/blocks/$$block/xschem >/dev/null || exit 1; \
+	done)
 
 # TABLES AND SIZES
 # The specification's sweep, then the sizers' examples, which sweep every table they read
@@ -48,11 +58,21 @@ lut: env
 # TESTS AND SIGN-OFF
 test: pytest check signoff
 
-pytest: gallery lut
+pytest: gallery lut rx_tile
 	$(call timed,pytest,$(BIN)/python -m pytest -q)
 
-check: env
-	$(call timed,check,rm -rf build/check && $(CABIX) gallery --checked --out build/check >/dev/null && $(CABIX) check build/check/*.gds)
+check: env rx_tile
+	$(call timed,check,rm -rf build/check && $(CABIX) gallery --checked --out build/check >/dev/null \
+		&& $(CABIX) check build/check/*.gds $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds))
+
+# PARTS OF THE SIGN-OFF
+drc lvs pex: rx_tile
+	signoff run signoff/rx_tile.toml --only $@
+
+# More mismatch samples of the receiver than CI runs
+mc: rx_tile
+	signoff sim signoff/rx_tile.toml rcv_ac --samples $(SAMPLES)
+	$(BIN)/python -m cabix.measure.samples build/signoff/rx_tile/spec/values.csv
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 

@@ -52,3 +52,18 @@ def netlist(schematic, folder, lvs=True, timeout=60):
     if missing:
         raise RuntimeError(f"xschem found no symbol for {schematic.name}: {'; '.join(missing)}")
     return text
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m cabix.xschem", description="netlist a schematic for LVS")
+    parser.add_argument("schematic")
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    netlist(args.schematic, args.folder)
+    print(Path(args.folder) / f"{Path(args.schematic).stem}.spice")
+
+
+if __name__ == "__main__":
+    main()
