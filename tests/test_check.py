@@ -6,9 +6,9 @@ import pytest
 from cabix import gallery
 from cabix.cell import Cell
 from cabix.check import check_file
-from cabix.check.layout import read
+from cabix.check.layout import Finger, read
 from cabix.check.rings import closed
-from cabix.check.rows import ends
+from cabix.check.rows import ends, letters, parse
 from cabix.cli import main
 from cabix.pdk.sky130 import LAYERS
 from cabix.primitive import DiffPair, GuardRing, Mirror
@@ -333,6 +333,35 @@ def test_mirror_sides_come_from_the_diode(tmp_path):
     assert row.reads == "DBABD"
     assert row.difference == (10, 0)
     assert rules(row) == ["symmetry"]
+
+
+def test_common_gate_mirror_reads_its_sides_from_the_drains(tmp_path):
+    cell = GuardRing(Mirror("nfet_01v8", 2.0, 1.0, (1, 8), units=2, diode=False), "ptap")
+    row = one(cell.write(tmp_path))
+    assert row.reads == "BBBBABBBBBBBBABBBB"
+    assert row.passed, row.line()
+
+
+def test_common_gate_mirror_with_a_moved_gate_fails(tmp_path):
+    path = Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 2), dummies=1, ring="none", diode=False).write(tmp_path)
+    row = one(move_gate(path, 2, -10))
+    assert row.reads == "DBABD"
+    assert row.difference == (10, 0)
+    assert rules(row) == ["symmetry"]
+
+
+def test_common_gate_mirror_that_reads_otherwise_than_its_marker_fails(tmp_path):
+    path = Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 2), dummies=1, ring="none", diode=False).write(tmp_path)
+    row = one(rewrite_marker(path, "pattern=DBABD", "pattern=DABBD"))
+    assert row.reads == "DABAD"
+    assert "pattern" in rules(row)
+
+
+def test_common_gate_fingers_that_share_no_source_read_as_neither():
+    marker = parse("cabix Mirror common_centroid pattern=AB ring=none", 0, 0)
+    fingers = [Finger(db.Box(0, 0, 150, 1000), "G", "S1", "IN", "B"),
+               Finger(db.Box(500, 0, 650, 1000), "G", "S2", "OUT", "B")]
+    assert letters(marker, fingers) == "??"
 
 
 def test_interdigitated_mirror_is_not_held_to_a_centroid(tmp_path):

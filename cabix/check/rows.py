@@ -163,7 +163,8 @@ def letters(marker, fingers):
     """The row as the geometry reads it: D for a dummy, A and B for the two sides, ? for neither.
 
     A DiffPair's sides are its two gate nets. A Mirror's A is the diode, its
-    drain on the gate net, and B the output.
+    drain on the gate net, and B the output. A common-gate Mirror has no
+    diode, and its sides are the drain nets of its first A and B fingers.
     """
     read = []
     if marker.primitive == "DiffPair":
@@ -174,14 +175,35 @@ def letters(marker, fingers):
             read.append("D" if finger.tied else sides.get(finger.gate, "?"))
     else:
         gate = first_gate(marker, fingers, "A")
+        active = [f for f in fingers if not f.tied and f.gate == gate]
+        diode = any(gate in (f.source, f.drain) for f in active)
+        sides = {} if diode else drain_sides(marker, fingers, gate)
         for finger in fingers:
             if finger.tied:
                 read.append("D")
             elif gate is None or finger.gate != gate:
                 read.append("?")
-            else:
+            elif diode:
                 read.append("A" if gate in (finger.source, finger.drain) else "B")
+            else:
+                found = [sides[net] for net in (finger.source, finger.drain) if net in sides]
+                read.append(found[0] if len(found) == 1 else "?")
     return "".join(read)
+
+
+def drain_sides(marker, fingers, gate):
+    """Drain net -> side of a common-gate row, from its first A and B fingers; empty where they share no source."""
+    first = {}
+    for wanted, finger in zip(marker.pattern, fingers):
+        if wanted in "AB" and wanted not in first and not finger.tied and finger.gate == gate:
+            first[wanted] = {finger.source, finger.drain}
+    if len(first) != 2:
+        return {}
+    source = first["A"] & first["B"]
+    if len(source) != 1:
+        return {}
+    sides = {net: letter for letter, nets in first.items() for net in nets - source}
+    return sides if len(sides) == 2 else {}
 
 
 def centroid(fingers, read, letter):
