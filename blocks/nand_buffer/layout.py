@@ -1,0 +1,142 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cabix.cell import Cell  # noqa: E402
+from cabix.primitive.transistors import Transistors  # noqa: E402
+from cabix.route import Channel  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+NAME = "nand_buffer"
+PORTS = ["VDDRX", "VSS", "IN", "EN", "ENB", "OUT"]
+TABLES = ("pmos", "inverter_pmos", "nmos")
+KEYS = ("dev", "w", "l")
+
+
+# SIZES
+def read_sizes(path):
+    """The sizes tables of the NAND buffer from a sizes file; a missing or garbled entry fails naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"sizes file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not a sizes file: {error}") from None
+    stage = data.get(NAME)
+    sizes = {}
+    for table in TABLES:
+        entry = stage.get(table) if isinstance(stage, dict) else None
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path} has no [{NAME}.{table}]")
+        sizes[table] = {key: value(path, f"{NAME}.{table}", entry, key) for key in KEYS}
+    return sizes
+
+
+def value(path, table, entry, key):
+    if key not in entry:
+        raise ValueError(f"{path}: [{table}] has no {key}")
+    found = entry[key]
+    if key == "dev":
+        if not isinstance(found, str) or not found:
+            raise ValueError(f"{path}: [{table}] dev = {found!r} is not a device name")
+        return found
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
+        raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a length in um")
+    return float(found)
+
+
+# ROWS
+def lengthen(cell):
+    """Run a short row's pinned met2 tracks out to the left, two router columns per track.
+
+    The router gives every pinned track a met3 column at an x of its own, and
+    a row of one to three fingers is too short to hold a column for each of
+    its nets. The facing row's columns need the same span, hence two.
+    """
+    pitch = Channel(Cell("probe")).column_pitch
+    pins = [box for port in cell.ports for metal, box in port.shapes if metal == "met2"]
+    extra = 2 * len(pins) * pitch
+    for x1, y1, _, y2 in pins:
+        cell.box("met2", x1 - extra, y1, x1, y2)
+
+
+def row(size, letters, source, drains, gates, body):
+    """One Transistors row whose body is its own port, joined to the body's net in the channel.
+
+    A row whose source or drain is on its body net takes that diffusion up to
+    the body track, like a dummy's, and at L 0.15 um that met1 touches the
+    next gate's stub. A body port of its own sends the diffusion down instead.
+    """
+    cell = Transistors(size["dev"], size["w"], size["l"], letters, source=source, drains=drains, gates=gates,
+                       body="BODY")
+    lengthen(cell)
+    nets = {port.name: port.name for port in cell.ports}
+    nets["BODY"] = body
+    return cell, nets
+
+
+def parts(sizes):
+    pmos, inverter_pmos, nmos = (sizes[table] for table in TABLES)
+
+    # PULL-UPS
+    # The NAND's two parallel devices and the EN inverter's PMOS
+    pull_up, pull_up_nets = row(pmos, "ABE", "VDDRX", {"A": "Y", "B": "Y", "E": "ENB"},
+                                {"A": "IN", "B": "EN", "E": "EN"}, "VDDRX")
+    inverter, inverter_nets = row(inverter_pmos, "A", "VDDRX", {"A": "OUT"}, {"A": "Y"}, "VDDRX")
+
+    # NAND SERIES PAIR
+    # The shared node NX is the row's source, so the pair's lower device has its drain on VSS
+    series, series_nets = row(nmos, "CD", "NX", {"C": "Y", "D": "VSS"}, {"C": "IN", "D": "EN"}, "VSS")
+
+    # PULL-DOWNS
+    pull_down, pull_down_nets = row(nmos, "IE", "VSS", {"I": "OUT", "E": "ENB"}, {"I": "Y", "E": "EN"}, "VSS")
+
+    return [
+        (pull_up, "above", pull_up_nets, "PULLUP_"),
+        (inverter, "above", inverter_nets, "INVERTER_"),
+        (series, "below", series_nets, "SERIES_"),
+        (pull_down, "below", pull_down_nets, "PULLDOWN_"),
+    ]
+
+
+# BLOCK
+def build(sizes):
+    cell = Cell(NAME)
+    for port in PORTS:
+        cell.add_port(port)
+    channel = Channel(cell)
+    for part, side, nets, prefix in parts(sizes):
+        channel.add(part, side, nets, prefix)
+    channel.build(ports=PORTS)
+    return cell
+
+
+def note():
+    return f"Written by blocks/{NAME}/layout.py --schematic from its sizes file. Edit the script, not this schematic."
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"blocks/{NAME}/layout.py")
+    parser.add_argument("--sizes", default=str(HERE / "sizes.toml"), help=f"default blocks/{NAME}/sizes.toml")
+    parser.add_argument("--out", default=f"build/blocks/{NAME}")
+    parser.add_argument("--schematic", action="store_true",
+                        help=f"also write the committed schematic and symbol into blocks/{NAME}")
+    args = parser.parse_args(argv)
+    try:
+        cell = build(read_sizes(args.sizes))
+        print(cell.write(args.out))
+    except ValueError as error:
+        print(f"{NAME} layout: {error}", file=sys.stderr)
+        return 1
+    if args.schematic:
+        (HERE / f"{NAME}.sch").write_text(cell.schematic(note()))
+        (HERE / f"{NAME}.sym").write_text(cell.symbol())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import argparse
+import sys
+import tomllib
+from math import gcd
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cabix.cell import Cell  # noqa: E402
+from cabix.primitive import DiffPair, GuardRing, Mirror  # noqa: E402
+from cabix.primitive.mirror import mirror_pattern  # noqa: E402
+from cabix.primitive.transistors import Transistors  # noqa: E402
+from cabix.route import Channel  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+NAME = "rcv2"
+PORTS = ["VDDRX", "VSS", "INA", "INB", "EN", "ENB", "NB", "OUT"]
+SUPPLY_WIDTH = 1000
+
+# Keys that each sizes table must hold, fingers counted per side
+DEVICE_KEYS = ("dev", "w", "l", "fingers")
+TABLES = {
+    "pair": DEVICE_KEYS,
+    "mirror": DEVICE_KEYS,
+    "tail": DEVICE_KEYS,
+    "switch": DEVICE_KEYS,
+    "stage": ("pmos_fingers", "nmos_fingers"),
+}
+
+
+# SIZES
+def read_sizes(path):
+    """The sizes tables of RCV-2 from a sizes file; a missing or garbled entry fails naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"sizes file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not a sizes file: {error}") from None
+    stage = data.get(NAME)
+    sizes = {}
+    for table, keys in TABLES.items():
+        entry = stage.get(table) if isinstance(stage, dict) else None
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path} has no [{NAME}.{table}]")
+        sizes[table] = {key: value(path, f"{NAME}.{table}", entry, key) for key in keys}
+    return sizes
+
+
+def value(path, table, entry, key):
+    if key not in entry:
+        raise ValueError(f"{path}: [{table}] has no {key}")
+    found = entry[key]
+    if key == "dev":
+        if not isinstance(found, str) or not found:
+            raise ValueError(f"{path}: [{table}] dev = {found!r} is not a device name")
+        return found
+    if key in ("w", "l"):
+        if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
+            raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a length in um")
+        return float(found)
+    if isinstance(found, bool) or not isinstance(found, int) or found < 1:
+        raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a whole number of fingers")
+    return found
+
+
+def mirror_units(ratio, what):
+    """Reduced ratio and the count of pattern copies that give the fingers of both sides."""
+    common = gcd(*ratio)
+    reduced = (ratio[0] // common, ratio[1] // common)
+    unit = mirror_pattern(reduced, "common_centroid")
+    units = ratio[0] // unit.count("A")
+    if units * unit.count("A") != ratio[0] or units * unit.count("B") != ratio[1]:
+        raise ValueError(f"{NAME}: the {what}'s {ratio[0]}:{ratio[1]} fingers are no whole number of "
+                         f"copies of the common-centroid pattern {unit}")
+    return reduced, units
+
+
+# ROWS
+def lengthen(cell):
+    """Run a short row's pinned met2 tracks out to the left, two router columns per track.
+
+    The router gives every pinned track a met3 column at an x of its own, and
+    a row of two fingers is too short to hold a column for each of its nets.
+    The facing row's columns need the same span, hence two.
+    """
+    pitch = Channel(Cell("probe")).column_pitch
+    pins = [box for port in cell.ports for metal, box in port.shapes if metal == "met2"]
+    extra = 2 * len(pins) * pitch
+    for x1, y1, _, y2 in pins:
+        cell.box("met2", x1 - extra, y1, x1, y2)
+
+
+def parts(sizes):
+    pair, mirror, tail, switch, stage = (sizes[table] for table in TABLES)
+
+    # INPUT PAIR
+    if pair["fingers"] % 2:
+        raise ValueError(f"{NAME}: the pair's {pair['fingers']} fingers a side do not fill whole ABBA "
+                         "groups, which its common centroid needs")
+    input_pair = GuardRing(DiffPair(pair["dev"], pair["w"], pair["l"], 2 * pair["fingers"],
+                                    "ABBA" * (pair["fingers"] // 2), dummies=1, taps=False), "ptap")
+
+    # MIRROR LOAD
+    ratio, units = mirror_units((mirror["fingers"], mirror["fingers"]), "mirror load")
+    load = GuardRing(Mirror(mirror["dev"], mirror["w"], mirror["l"], ratio, units=units), "nwell")
+
+    # TAIL AND STAGE LOAD
+    # One common-gate row, A the output stage's NMOS load and B the tail
+    ratio, units = mirror_units((stage["nmos_fingers"], tail["fingers"]), "stage load and tail")
+    sources = GuardRing(Mirror(tail["dev"], tail["w"], tail["l"], ratio, units=units, diode=False), "ptap")
+
+    # STEERING SWITCHES
+    count = switch["fingers"]
+    switches = Transistors(switch["dev"], switch["w"], switch["l"], "C" * count + "D" * count, source="TD2",
+                           drains={"C": "S2", "D": "VDDRX"}, gates={"C": "EN", "D": "ENB"}, body="VSS")
+    lengthen(switches)
+
+    # OUTPUT STAGE PMOS
+    # Drawn as the mirror load's device so that its current density tracks the load's.
+    # Its body is a port of its own. A source on the row's body net would rise to the
+    # body track like a dummy's, and at L 0.15 um that met1 touches the next gate's stub.
+    output = Transistors(mirror["dev"], mirror["w"], mirror["l"], "A" * stage["pmos_fingers"], source="VDDRX",
+                         drains={"A": "OUT"}, gates={"A": "OUT2"}, body="BODY")
+    output_nets = {port.name: port.name for port in output.ports}
+    output_nets["BODY"] = "VDDRX"
+
+    return [
+        (load, "above", {"IN": "X2", "OUT": "OUT2", "S": "VDDRX", "B": "VDDRX"}, "M3_"),
+        (sources, "below", {"IN": "OUT", "OUT": "TD2", "G": "NB", "S": "VSS", "B": "VSS"}, "TAIL2_"),
+        (input_pair, "below", {"DA": "X2", "DB": "OUT2", "GA": "INA", "GB": "INB", "S": "S2", "B": "VSS"}, "M2_"),
+        (switches, "below", {port.name: port.name for port in switches.ports}, "MS_"),
+        (output, "below", output_nets, "M4_"),
+    ]
+
+
+# BLOCK
+def build(sizes):
+    cell = Cell(NAME)
+    for port in PORTS:
+        cell.add_port(port)
+    channel = Channel(cell)
+    for part, row, nets, prefix in parts(sizes):
+        channel.add(part, row, nets, prefix)
+    channel.width("VDDRX", SUPPLY_WIDTH)
+    channel.width("VSS", SUPPLY_WIDTH)
+    channel.build(ports=PORTS)
+    return cell
+
+
+def note():
+    return f"Written by blocks/{NAME}/layout.py --schematic from its sizes file. Edit the script, not this schematic."
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"blocks/{NAME}/layout.py")
+    parser.add_argument("--sizes", default=str(HERE / "sizes.toml"), help=f"default blocks/{NAME}/sizes.toml")
+    parser.add_argument("--out", default=f"build/blocks/{NAME}")
+    parser.add_argument("--schematic", action="store_true",
+                        help=f"also write the committed schematic and symbol into blocks/{NAME}")
+    args = parser.parse_args(argv)
+    try:
+        cell = build(read_sizes(args.sizes))
+        print(cell.write(args.out))
+    except ValueError as error:
+        print(f"{NAME} layout: {error}", file=sys.stderr)
+        return 1
+    if args.schematic:
+        (HERE / f"{NAME}.sch").write_text(cell.schematic(note()))
+        (HERE / f"{NAME}.sym").write_text(cell.symbol())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

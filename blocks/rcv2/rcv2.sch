@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by blocks/rcv2/layout.py --schematic from its sizes file. Edit the script, not this schematic.} -400 -160 0 0 0.4 0.4 {}
+C {iopin.sym} -400 0 2 0 {name=port1 lab=VDDRX sim_pinnumber=1}
+N -400 0 -360 0 {lab=VDDRX}
+C {lab_pin.sym} -360 0 0 1 {name=lab1 lab=VDDRX}
+C {iopin.sym} -400 40 2 0 {name=port2 lab=VSS sim_pinnumber=2}
+N -400 40 -360 40 {lab=VSS}
+C {lab_pin.sym} -360 40 0 1 {name=lab2 lab=VSS}
+C {iopin.sym} -400 80 2 0 {name=port3 lab=INA sim_pinnumber=3}
+N -400 80 -360 80 {lab=INA}
+C {lab_pin.sym} -360 80 0 1 {name=lab3 lab=INA}
+C {iopin.sym} -400 120 2 0 {name=port4 lab=INB sim_pinnumber=4}
+N -400 120 -360 120 {lab=INB}
+C {lab_pin.sym} -360 120 0 1 {name=lab4 lab=INB}
+C {iopin.sym} -400 160 2 0 {name=port5 lab=EN sim_pinnumber=5}
+N -400 160 -360 160 {lab=EN}
+C {lab_pin.sym} -360 160 0 1 {name=lab5 lab=EN}
+C {iopin.sym} -400 200 2 0 {name=port6 lab=ENB sim_pinnumber=6}
+N -400 200 -360 200 {lab=ENB}
+C {lab_pin.sym} -360 200 0 1 {name=lab6 lab=ENB}
+C {iopin.sym} -400 240 2 0 {name=port7 lab=NB sim_pinnumber=7}
+N -400 240 -360 240 {lab=NB}
+C {lab_pin.sym} -360 240 0 1 {name=lab7 lab=NB}
+C {iopin.sym} -400 280 2 0 {name=port8 lab=OUT sim_pinnumber=8}
+N -400 280 -360 280 {lab=OUT}
+C {lab_pin.sym} -360 280 0 1 {name=lab8 lab=OUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3_MA W=2 L=1 nf=1 mult=32 model=pfet_01v8_lvt}
+N 20 30 20 50 {lab=X2}
+C {lab_pin.sym} 20 50 0 1 {name=lab9 lab=X2}
+N -20 0 -40 0 {lab=X2}
+C {lab_pin.sym} -40 0 0 0 {name=lab10 lab=X2}
+N 20 -30 20 -50 {lab=VDDRX}
+C {lab_pin.sym} 20 -50 0 1 {name=lab11 lab=VDDRX}
+N 20 0 40 0 {lab=VDDRX}
+C {lab_pin.sym} 40 0 0 1 {name=lab12 lab=VDDRX}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M3_MB W=2 L=1 nf=1 mult=32 model=pfet_01v8_lvt}
+N 340 30 340 50 {lab=OUT2}
+C {lab_pin.sym} 340 50 0 1 {name=lab13 lab=OUT2}
+N 300 0 280 0 {lab=X2}
+C {lab_pin.sym} 280 0 0 0 {name=lab14 lab=X2}
+N 340 -30 340 -50 {lab=VDDRX}
+C {lab_pin.sym} 340 -50 0 1 {name=lab15 lab=VDDRX}
+N 340 0 360 0 {lab=VDDRX}
+C {lab_pin.sym} 360 0 0 1 {name=lab16 lab=VDDRX}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=TAIL2_MA W=2 L=1 nf=1 mult=2 model=nfet_01v8}
+N 660 -30 660 -50 {lab=OUT}
+C {lab_pin.sym} 660 -50 0 1 {name=lab17 lab=OUT}
+N 620 0 600 0 {lab=NB}
+C {lab_pin.sym} 600 0 0 0 {name=lab18 lab=NB}
+N 660 30 660 50 {lab=VSS}
+C {lab_pin.sym} 660 50 0 1 {name=lab19 lab=VSS}
+N 660 0 680 0 {lab=VSS}
+C {lab_pin.sym} 680 0 0 1 {name=lab20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=TAIL2_MB W=2 L=1 nf=1 mult=16 model=nfet_01v8}
+N 980 -30 980 -50 {lab=TD2}
+C {lab_pin.sym} 980 -50 0 1 {name=lab21 lab=TD2}
+N 940 0 920 0 {lab=NB}
+C {lab_pin.sym} 920 0 0 0 {name=lab22 lab=NB}
+N 980 30 980 50 {lab=VSS}
+C {lab_pin.sym} 980 50 0 1 {name=lab23 lab=VSS}
+N 980 0 1000 0 {lab=VSS}
+C {lab_pin.sym} 1000 0 0 1 {name=lab24 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1280 0 0 0 {name=M2_MA W=4 L=0.57 nf=1 mult=6 model=nfet_03v3_nvt}
+N 1300 -30 1300 -50 {lab=X2}
+C {lab_pin.sym} 1300 -50 0 1 {name=lab25 lab=X2}
+N 1260 0 1240 0 {lab=INA}
+C {lab_pin.sym} 1240 0 0 0 {name=lab26 lab=INA}
+N 1300 30 1300 50 {lab=S2}
+C {lab_pin.sym} 1300 50 0 1 {name=lab27 lab=S2}
+N 1300 0 1320 0 {lab=VSS}
+C {lab_pin.sym} 1320 0 0 1 {name=lab28 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 0 0 0 {name=M2_MB W=4 L=0.57 nf=1 mult=6 model=nfet_03v3_nvt}
+N 1620 -30 1620 -50 {lab=OUT2}
+C {lab_pin.sym} 1620 -50 0 1 {name=lab29 lab=OUT2}
+N 1580 0 1560 0 {lab=INB}
+C {lab_pin.sym} 1560 0 0 0 {name=lab30 lab=INB}
+N 1620 30 1620 50 {lab=S2}
+C {lab_pin.sym} 1620 50 0 1 {name=lab31 lab=S2}
+N 1620 0 1640 0 {lab=VSS}
+C {lab_pin.sym} 1640 0 0 1 {name=lab32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MS_MC W=2 L=0.15 nf=1 mult=1 model=nfet_01v8}
+N 20 210 20 190 {lab=S2}
+C {lab_pin.sym} 20 190 0 1 {name=lab33 lab=S2}
+N -20 240 -40 240 {lab=EN}
+C {lab_pin.sym} -40 240 0 0 {name=lab34 lab=EN}
+N 20 270 20 290 {lab=TD2}
+C {lab_pin.sym} 20 290 0 1 {name=lab35 lab=TD2}
+N 20 240 40 240 {lab=VSS}
+C {lab_pin.sym} 40 240 0 1 {name=lab36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 240 0 0 {name=MS_MD W=2 L=0.15 nf=1 mult=1 model=nfet_01v8}
+N 340 210 340 190 {lab=VDDRX}
+C {lab_pin.sym} 340 190 0 1 {name=lab37 lab=VDDRX}
+N 300 240 280 240 {lab=ENB}
+C {lab_pin.sym} 280 240 0 0 {name=lab38 lab=ENB}
+N 340 270 340 290 {lab=TD2}
+C {lab_pin.sym} 340 290 0 1 {name=lab39 lab=TD2}
+N 340 240 360 240 {lab=VSS}
+C {lab_pin.sym} 360 240 0 1 {name=lab40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=M4_MA W=2 L=1 nf=1 mult=8 model=pfet_01v8_lvt}
+N 660 270 660 290 {lab=OUT}
+C {lab_pin.sym} 660 290 0 1 {name=lab41 lab=OUT}
+N 620 240 600 240 {lab=OUT2}
+C {lab_pin.sym} 600 240 0 0 {name=lab42 lab=OUT2}
+N 660 210 660 190 {lab=VDDRX}
+C {lab_pin.sym} 660 190 0 1 {name=lab43 lab=VDDRX}
+N 660 240 680 240 {lab=VDDRX}
+C {lab_pin.sym} 680 240 0 1 {name=lab44 lab=VDDRX}
