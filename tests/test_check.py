@@ -342,11 +342,13 @@ def test_common_gate_mirror_reads_its_sides_from_the_drains(tmp_path):
     assert row.passed, row.line()
 
 
-def test_common_gate_mirror_with_a_moved_gate_fails(tmp_path):
+# DBABD: moving the A gate by d moves A's centroid by d, moving one B gate moves B's by d / 2
+@pytest.mark.parametrize("index, difference", [(2, (10, 0)), (1, (-5, 0))])
+def test_common_gate_mirror_with_a_moved_gate_fails(tmp_path, index, difference):
     path = Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 2), dummies=1, ring="none", diode=False).write(tmp_path)
-    row = one(move_gate(path, 2, -10))
+    row = one(move_gate(path, index, -10))
     assert row.reads == "DBABD"
-    assert row.difference == (10, 0)
+    assert row.difference == difference
     assert rules(row) == ["symmetry"]
 
 
