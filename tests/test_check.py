@@ -6,12 +6,12 @@ import pytest
 from cabix import gallery
 from cabix.cell import Cell
 from cabix.check import check_file
-from cabix.check.layout import read
+from cabix.check.layout import Drawing, read
 from cabix.check.rings import closed
 from cabix.check.rows import ends
 from cabix.cli import main
 from cabix.pdk.sky130 import LAYERS
-from cabix.primitive import DiffPair, GuardRing, Mirror
+from cabix.primitive import DiffPair, GuardRing, Mirror, ResArray
 from cabix.primitive.guardring import ring_boxes
 
 
@@ -335,6 +335,22 @@ def test_mirror_sides_come_from_the_diode(tmp_path):
     assert rules(row) == ["symmetry"]
 
 
+def test_common_gate_mirror_in_a_ring_passes(tmp_path):
+    cell = GuardRing(Mirror("pfet_01v8_lvt", 4.0, 1.0, (4, 17), dummies=1, taps=False, diode=False), "nwell")
+    row = one(cell.write(tmp_path))
+    assert row.passed, row.line()
+    assert row.reads == "DAABBBBBBBBBBBBBBBBBAAD"
+
+
+@pytest.mark.parametrize("dx", [-10, 10])
+def test_common_gate_mirror_sides_come_from_the_input_drain(tmp_path, dx):
+    path = Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 2), dummies=1, ring="none", diode=False).write(tmp_path)
+    row = one(move_gate(path, 2, dx))
+    assert row.reads == "DBABD"
+    assert row.difference == (-dx, 0)
+    assert rules(row) == ["symmetry"]
+
+
 def test_interdigitated_mirror_is_not_held_to_a_centroid(tmp_path):
     path = Mirror("nfet_01v8_lvt", 1.0, 0.5, (1, 1), "interdigitated", ring="none").write(tmp_path)
     row = one(path)
@@ -392,6 +408,13 @@ def test_two_resistor_rows_each_take_their_own_strips(tmp_path):
 def test_resistor_row_with_fewer_strips_than_its_marker_is_an_error(tmp_path):
     row = one(resistor_rows(tmp_path, [5000], strips=6))
     assert "6 poly strips cross the marker's line, its pattern DRRRRRRD has 8" in row.error
+
+
+def test_resistor_body_keeps_its_ends_apart(tmp_path):
+    path = ResArray("res_xhigh_po", 1.41, 2.0, 1, dummies=True, taps=False, ring="none").write(tmp_path)
+    drawing = Drawing(path)
+    nets = {name: drawing.net("met2", x, y) for name, x, y in drawing.texts("met2.pin")}
+    assert nets == {"P": "P", "M": "M", "B": "B"}
 
 
 # ROWS THAT CAN'T BE TRACED

@@ -107,13 +107,13 @@ class Drawing:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
         layer = {name: l2n.make_layer(self.index(name), name)
-                 for name in ("diff", "tap", "poly", "nwell", "dnwell", "nsdm", "psdm")
+                 for name in ("diff", "tap", "poly", "polyres", "nwell", "dnwell", "nsdm", "psdm")
                  + tuple(n for n in STACK if n in LAYERS)}
         outer = l2n.make_layer(frame, "frame")
 
         derived = derive(layer, outer)
         for name, region in derived.items():
-            l2n.register(region, name)
+            l2n.register(region, f"derived_{name}")
         layer.update(derived)
         self.conductors = layer
 
@@ -194,9 +194,13 @@ class Drawing:
 
 
 def derive(layer, frame):
-    """Source and drain, taps, substrate and isolated p-well from the drawn layers."""
+    """Source and drain, taps, substrate, isolated p-well and poly that conducts, from the drawn layers.
+
+    A resistor's body is poly too, but no wire, so its two ends stay apart.
+    """
     return {
         "sd": layer["diff"] - layer["poly"],
+        "poly": layer["poly"] - layer["polyres"],
         "ptap": (layer["tap"] & layer["psdm"]) - layer["nwell"],
         "ntap": layer["tap"] & layer["nsdm"] & layer["nwell"],
         "substrate": frame - layer["dnwell"],

@@ -163,7 +163,8 @@ def letters(marker, fingers):
     """The row as the geometry reads it: D for a dummy, A and B for the two sides, ? for neither.
 
     A DiffPair's sides are its two gate nets. A Mirror's A is the diode, its
-    drain on the gate net, and B the output.
+    drain on the gate net, and B the output. In a common-gate mirror A is the
+    side whose drain the first A finger holds and no B finger touches.
     """
     read = []
     if marker.primitive == "DiffPair":
@@ -174,14 +175,25 @@ def letters(marker, fingers):
             read.append("D" if finger.tied else sides.get(finger.gate, "?"))
     else:
         gate = first_gate(marker, fingers, "A")
+        net_a = input_net(marker, fingers, gate)
         for finger in fingers:
             if finger.tied:
                 read.append("D")
             elif gate is None or finger.gate != gate:
                 read.append("?")
             else:
-                read.append("A" if gate in (finger.source, finger.drain) else "B")
+                read.append("A" if net_a in (finger.source, finger.drain) else "B")
     return "".join(read)
+
+
+def input_net(marker, fingers, gate):
+    """The net that marks a mirror's A fingers: the gate of a diode, else the drain of the input."""
+    first = next((f for m, f in zip(marker.pattern, fingers) if m == "A" and not f.tied and f.gate == gate), None)
+    if first is None or gate in (first.source, first.drain):
+        return gate
+    outputs = {net for m, f in zip(marker.pattern, fingers) if m == "B" and not f.tied for net in (f.source, f.drain)}
+    drains = {first.source, first.drain} - outputs
+    return drains.pop() if len(drains) == 1 else None
 
 
 def centroid(fingers, read, letter):
