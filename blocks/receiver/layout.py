@@ -66,7 +66,7 @@ def parts(sizes, blocks):
     for name in BLOCKS:
         for cell, row, nets, prefix in blocks[name].parts(blocks[name].read_sizes(ROOT / "blocks" / name / "sizes.toml")):
             joined = {port: JOINS[name].get(net, net) for port, net in (nets or {p.name: p.name for p in cell.ports}).items()}
-            found.append((cell, row, joined, prefix))
+            found.append((cell, row, joined, f"{name}_{prefix}"))
     return found
 
 
