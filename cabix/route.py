@@ -93,34 +93,19 @@ class Channel:
                                               [v + dx for v in over]))
         return terminals
 
-    # COLUMNS AND LINES
-    def _columns(self, terminals):
-        taken = []
-        margin = self.land + 50
-        for terminal in sorted(terminals, key=lambda t: (t.x2 - t.x1, t.x1)):
-            x = terminal.x1 + margin
-            while x <= terminal.x2 - margin:
-                clear = all(abs(x - c) >= self.column_pitch for c in taken)
-                away = all(abs(x - v) >= self.land + 300 for v in terminal.vias)
-                if clear and away:
-                    break
-                x += 50
-            else:
-                raise ValueError(f"{self.cell.name}: no free column on the track of net {terminal.net}")
-            terminal.column = x
-            taken.append(x)
-
+    # LINES AND COLUMNS
     def _lines(self, terminals, ports):
+        """Levels of the nets' lines, packed by the reach of their tracks, which holds every column."""
+        margin = self.land + 50
         spans = {}
         for terminal in terminals:
-            low, high = spans.get(terminal.net, (terminal.column, terminal.column))
-            spans[terminal.net] = (min(low, terminal.column), max(high, terminal.column))
+            low, high = spans.get(terminal.net, (terminal.x1 + margin, terminal.x2 - margin))
+            spans[terminal.net] = (min(low, terminal.x1 + margin), max(high, terminal.x2 - margin))
         counts = {}
         for terminal in terminals:
             counts[terminal.net] = counts.get(terminal.net, 0) + 1
         routed = [net for net in spans if counts[net] > 1 or net in ports]
 
-        # Lines share a level where their spans leave a gap
         levels = []
         placed = {}
         half = self.line_width // 2 + 200
@@ -138,14 +123,35 @@ class Channel:
                 else:
                     level = len(levels)
                     levels.append([(low, high, self.line_width)])
-            placed[net] = (level, low, high)
+            placed[net] = level
         return placed, levels
+
+    def _columns(self, terminals, reach):
+        """An x on each terminal's track where its column meets no other column that it runs beside."""
+        taken = []
+        margin = self.land + 50
+        clearance = self.column_width + nm(rule("met3_space"))
+        for terminal in sorted(terminals, key=lambda t: (t.x2 - t.x1, t.x1)):
+            if terminal.net not in reach:
+                continue
+            low, high = reach[terminal.net](terminal)
+            x = terminal.x1 + margin
+            while x <= terminal.x2 - margin:
+                clear = all(abs(x - c) >= self.column_pitch or high + clearance <= a or low - clearance >= b
+                            for c, a, b in taken)
+                away = all(abs(x - v) >= self.land + 300 for v in terminal.vias)
+                if clear and away:
+                    break
+                x += 50
+            else:
+                raise ValueError(f"{self.cell.name}: no free column on the track of net {terminal.net}")
+            terminal.column = x
+            taken.append((x, low, high))
 
     # DRAWING
     def build(self, ports=()):
         """Route every net with two terminals or more, and the ports; returns the channel's height."""
         terminals = self._terminals()
-        self._columns(terminals)
         placed, levels = self._lines(terminals, ports)
 
         level_y = []
@@ -156,18 +162,31 @@ class Channel:
             y += width + self.line_pitch - self.line_width
         height = y + self.gap
 
-        # PARTS
         offsets = []
         for part in self.parts:
             box = part.cell.bbox()
-            dy = -box.top if part.row == "below" else height - box.bottom
-            offsets.append(dy)
+            offsets.append(-box.top if part.row == "below" else height - box.bottom)
+
+        # Each column runs from its track to its net's line
+        def reach(terminal):
+            track_y = terminal.y + offsets[terminal.part]
+            line_y = level_y[placed[terminal.net]]
+            return min(track_y, line_y) - self.column_width // 2, max(track_y, line_y) + self.column_width // 2
+
+        self._columns(terminals, {net: reach for net in placed})
+
+        # PARTS
+        for part, dy in zip(self.parts, offsets):
+            box = part.cell.bbox()
             self.cell.merge(part.cell, part.x - box.left, dy, nets=part.nets, prefix=part.prefix)
 
         # LINES
-        for net, (level, low, high) in placed.items():
+        half = self.line_width // 2 + 200
+        for net, level in placed.items():
+            columns = [t.column for t in terminals if t.net == net]
             width = max(w for _, _, w in levels[level])
             y = level_y[level]
+            low, high = min(columns) - half, max(columns) + half
             self.cell.box("met4", low, y - width // 2, high, y + width // 2)
             if net in ports:
                 self.cell.pin(net, "met4", low, y - width // 2, low + 400, y + width // 2)
@@ -175,10 +194,9 @@ class Channel:
         # COLUMNS
         half = self.column_width // 2
         for terminal in terminals:
-            if terminal.net not in placed:
+            if terminal.column is None:
                 continue
-            level, _, _ = placed[terminal.net]
-            line_y = level_y[level]
+            line_y = level_y[placed[terminal.net]]
             track_y = terminal.y + offsets[terminal.part]
             x = terminal.column
             self.cell.box("met3", x - half, min(track_y, line_y) - half, x + half, max(track_y, line_y) + half)
