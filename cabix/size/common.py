@@ -41,6 +41,17 @@ def positive(text, name):
     return value
 
 
+def count(text, name):
+    """A whole number above zero."""
+    found = re.fullmatch(r"\s*\+?(\d+)\s*", str(text))
+    if not found:
+        raise ValueError(f"{name} {text!r} is not a whole number")
+    value = int(found.group(1))
+    if value <= 0:
+        raise ValueError(f"{name} {text} must be above zero")
+    return value
+
+
 def span(text, name):
     """LOW:HIGH, or LOW:HIGH:STEP."""
     parts = str(text).split(":")
