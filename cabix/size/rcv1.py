@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from operator import itemgetter
 from pathlib import Path
 
@@ -37,11 +37,66 @@ def add_arguments(parser):
     parser.add_argument("--l", default="1.0", help="pair gate length in um (default 1.0)")
     parser.add_argument("--w", default="4.0", help="pair width per finger in um (default 4.0)")
     parser.add_argument("--gmid", default="10:20", help="gm/ID sweep LOW:HIGH[:STEP] in S/A (default 10:20, step 0.1)")
-    parser.add_argument("--tail", choices=("replica", "mirror"), default="replica",
-                        help="replica: VOC held at every corner (default); mirror: current held at its tt value")
+    parser.add_argument("--tail", choices=("replica", "mirror", "tracking"), default="replica",
+                        help="replica: VOC held at every corner (default); mirror: current held at its tt value; "
+                             "tracking: the replica network whose VOC follows the replica's source")
+    parser.add_argument("--fingers", help="pair fingers per side (default: from the gm/ID sweep)")
+    tracking = parser.add_argument_group("tracking tail", "the bias network of --tail tracking")
+    tracking.add_argument("--ratio", help="fingers of the tail and of the replica tail, TAIL:REPLICA (default 17:4)")
+    tracking.add_argument("--tail-size", help="W:L of both tail devices in um (default 4:1)")
+    tracking.add_argument("--replica", help="load segments of the replica string, VDR to VSS (default 8)")
+    tracking.add_argument("--track", help="load segments of the tracking string, VSR to VSS (default 6)")
+    tracking.add_argument("--vset-tap", help="VSET as TAP:SEGMENTS of a load string on VDD, the tap counted from VSS "
+                                             "(default 4:16)")
+    tracking.add_argument("--replica-fingers", help="fingers of the replica pair device (default 6)")
+    tracking.add_argument("--switch", help="W:L:FINGERS of each EN steering switch, not sized (default 4:0.35:4)")
+    tracking.add_argument("--ota-pair", help="W:L:FINGERS of the OTA's native pair, not sized (default 4:0.57:2)")
+    tracking.add_argument("--ota-load", help="W:L:FINGERS of the OTA's PMOS mirror, not sized (default 2:1:2)")
+    tracking.add_argument("--ota-tail", help="W:L:FINGERS of the OTA's NMOS tail on NB, not sized (default 2:1:2)")
     load = parser.add_mutually_exclusive_group()
     load.add_argument("--cload", help="load of each output in F (default: the planning RCV-2 pair's CGG per corner)")
     load.add_argument("--rcv2", help="RCV-2 sizes file whose pair loads each output")
+
+
+@dataclass(frozen=True)
+class Part:
+    dev: str
+    w: float
+    l: float
+    fingers: int
+
+    def __str__(self):
+        return f"{self.dev} W {self.w:g} um L {self.l:g} um x {self.fingers}"
+
+
+@dataclass(frozen=True)
+class Network:
+    """The tracking tail: VOC1 = ratio / 2 x RL x (VSET / Rrep + VSR / Rtrack), every resistor a load segment."""
+    tail: Part
+    replica_tail: Part
+    replica: Part
+    replica_segments: int
+    track_segments: int
+    set_tap: int
+    set_segments: int
+    switch: Part
+    ota_pair: Part
+    ota_load: Part
+    ota_tail: Part
+
+    def vset(self, vdd):
+        return vdd * self.set_tap / self.set_segments
+
+    @property
+    def scale(self):
+        return self.tail.fingers / self.replica_tail.fingers / 2
+
+    def intercept(self, vdd):
+        return self.scale * self.vset(vdd) / self.replica_segments
+
+    @property
+    def slope(self):
+        return self.scale / self.track_segments
 
 
 @dataclass(frozen=True)
@@ -57,11 +112,73 @@ class Request:
     tail: str
     cload: float | None
     rcv2: str | None
+    fingers: int | None = None
+    network: Network | None = None
+
+
+# TRACKING OPTIONS
+TRACKING = {
+    "ratio": "17:4", "tail_size": "4:1", "replica": "8", "track": "6", "vset_tap": "4:16", "replica_fingers": "6",
+    "switch": "4:0.35:4", "ota_pair": "4:0.57:2", "ota_load": "2:1:2", "ota_tail": "2:1:2",
+}
+OTA_PAIR, OTA_LOAD, OTA_TAIL = "nfet_03v3_nvt", "pfet_01v8_lvt", "nfet_01v8"
+
+# NB carries 5 uA a finger of nfet_01v8 W 2 um L 1 um, from IBIAS in the receiver
+NB_CURRENT = 5e-6
+
+
+def option_name(key):
+    return "--" + key.replace("_", "-")
+
+
+def fields(text, name, number):
+    parts = str(text).split(":")
+    if len(parts) != number:
+        raise ValueError(f"{name} {text!r} is not {':'.join(['N'] * number)}")
+    return parts
+
+
+def part(text, name, dev):
+    w, l, fingers = fields(text, name, 3)
+    w, l = common.positive(w, name), common.positive(l, name)
+    sky130.check_size(dev, w, l)
+    return Part(dev, w, l, common.count(fingers, name))
+
+
+def network_of(args, w, l):
+    """The tracking tail's network from its options; each one given with another tail fails."""
+    given = [key for key in TRACKING if getattr(args, key) is not None]
+    if args.tail != "tracking":
+        if given:
+            raise ValueError(f"{option_name(given[0])} sets the tracking tail; it needs --tail tracking")
+        return None
+    if args.voc is not None:
+        raise ValueError("--voc is set by the tracking tail's network; leave it out with --tail tracking")
+    value = {key: getattr(args, key) if getattr(args, key) is not None else TRACKING[key] for key in TRACKING}
+    tail, replica_tail = (common.count(field, "--ratio") for field in fields(value["ratio"], "--ratio", 2))
+    tail_w, tail_l = (common.positive(field, "--tail-size") for field in fields(value["tail_size"], "--tail-size", 2))
+    sky130.check_size(DEVICE, tail_w, tail_l)
+    tap, segments = (common.count(field, "--vset-tap") for field in fields(value["vset_tap"], "--vset-tap", 2))
+    if tap >= segments:
+        raise ValueError(f"--vset-tap {value['vset_tap']}: the tap must lie below the top of the string")
+    return Network(
+        tail=Part(DEVICE, tail_w, tail_l, tail),
+        replica_tail=Part(DEVICE, tail_w, tail_l, replica_tail),
+        replica=Part(DEVICE, w, l, common.count(value["replica_fingers"], "--replica-fingers")),
+        replica_segments=common.count(value["replica"], "--replica"),
+        track_segments=common.count(value["track"], "--track"),
+        set_tap=tap, set_segments=segments,
+        switch=part(value["switch"], "--switch", DEVICE),
+        ota_pair=part(value["ota_pair"], "--ota-pair", OTA_PAIR),
+        ota_load=part(value["ota_load"], "--ota-load", OTA_LOAD),
+        ota_tail=part(value["ota_tail"], "--ota-tail", OTA_TAIL),
+    )
 
 
 def request(args):
     """The validated request; a garbled value fails here, before any table is read."""
     areq = common.positive(args.areq, "--areq")
+    fingers = None if args.fingers is None else common.count(args.fingers, "--fingers")
     voc = None if args.voc is None else common.positive(args.voc, "--voc")
     rl = common.positive(args.rl, "--rl")
     vic = common.quantity(args.vic, "--vic")
@@ -81,7 +198,8 @@ def request(args):
     if cload is not None and cload < 0:
         raise ValueError(f"--cload {args.cload} must not be negative")
     sky130.check_size(DEVICE, w, l)
-    return Request(areq, voc, rl, vic, vdd, l, w, gmid, args.tail, cload, args.rcv2)
+    network = network_of(args, w, l)
+    return Request(areq, voc, rl, vic, vdd, l, w, gmid, args.tail, cload, args.rcv2, fingers, network)
 
 
 # TABLES
@@ -231,9 +349,41 @@ class Load:
     rl_typical: float
     resistors: dict
     cload: dict
+    tracking: dict | None = None
 
     def ohms(self, corner, view):
         return self.resistors[corner].value(self.length, view)
+
+
+# TRACKING TAIL
+def tracking(req, planes, load, tails):
+    """VSR, VOC1, the tail current and the tail gate of the tracking network at every corner and view.
+
+    The OTA holds the replica pair device's drain at VSET, so its source VSR follows from
+    its own current VSET / Rrep alone, and the main pair does not enter.
+    """
+    network = req.network
+    vset = network.vset(req.vdd)
+    tail = network.replica_tail
+    found = {}
+    for name, plane in planes.items():
+        rl = np.array([load.ohms(name, view) for view in VIEWS])
+        replica = vset / (network.replica_segments * rl)
+        vsr, status = solve_current(plane, replica / network.replica.fingers, np.full(len(VIEWS), vset),
+                                    req.vic, req.vdd)
+        for index, view in enumerate(VIEWS):
+            if status[index] != HELD:
+                where = "in deep triode" if status[index] == TRIODE else "outside the table"
+                raise common.NoDesignPoint(
+                    f"the replica pair device ({network.replica.fingers} fingers) is {where} at {name} ({view} view) "
+                    f"with VSET / Rrep = {replica[index] * 1e6:.2f} uA and its drain at VSET = {vset:.3f} V")
+            voc = network.intercept(req.vdd) + network.slope * vsr[index]
+            replica_tail = replica[index] + vsr[index] / (network.track_segments * rl[index])
+            vsg = tails[name].lookup("VGS", L=tail.l, VDS=req.vdd - vsr[index], VSB=0.0,
+                                     ID_W=replica_tail / tail.fingers / tail.w)
+            found[(name, view)] = {"vsr": float(vsr[index]), "voc": float(voc),
+                                   "itail": 2 * network.scale * replica_tail, "pbias": req.vdd - float(vsg)}
+    return found
 
 
 def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
@@ -244,7 +394,10 @@ def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
     rl = np.repeat([load.ohms(corner, view) for view in VIEWS], count)
     fingers = np.tile(fingers, len(VIEWS))
     voc_typical = np.tile(voc_typical, len(VIEWS))
-    if tail == "replica":
+    if tail == "tracking":
+        voc = np.repeat([load.tracking[(corner, view)]["voc"] for view in VIEWS], count)
+        current = voc / rl
+    elif tail == "replica":
         voc = voc_typical
         current = voc / rl
     else:
@@ -271,6 +424,9 @@ def operating_points(plane, load, corner, fingers, voc_typical, tail, vic, vdd):
     joined = {"rl": rl, "voc": voc, "id": current, "vs1": vs1, "vgs": vgs, "vds": vds, "vsb": vsb,
               "vdsat": q["VDSAT"], "gm_id": gm_id, "gds_id": gds_id, "gain": gain, "margin": margin,
               "cload": np.full(rl.shape, cload), "c": capacitance, "pole": pole, "f3db": f3db, "status": status}
+    if tail == "tracking":
+        for key in ("vsr", "itail", "pbias"):
+            joined[key] = np.repeat([load.tracking[(corner, view)][key] for view in VIEWS], count)
     points = {}
     for index, view in enumerate(VIEWS):
         part = slice(index * count, (index + 1) * count)
@@ -341,7 +497,9 @@ def sweep(req, planes, load, corners, everything=False):
     the first block of VOC values in which a point holds everywhere, unless told not to.
     """
     typical = planes[TYPICAL]
-    if req.voc is None:
+    if req.tail == "tracking":
+        vocs = np.array([load.tracking[(TYPICAL, "kit")]["voc"]])
+    elif req.voc is None:
         vocs = np.round(np.arange(VOC_SWEEP[0], VOC_SWEEP[1] + VOC_SWEEP[2] / 2, VOC_SWEEP[2]), 6)
     else:
         vocs = np.array([req.voc])
@@ -356,17 +514,13 @@ def sweep(req, planes, load, corners, everything=False):
         column = vocs[start:stop]
         if not len(column):
             continue
-        vs1 = solve_gmid(typical, gmids, column, req.vic, req.vdd)
-        gmid_grid, voc_grid = np.meshgrid(gmids, column, indexing="ij")
-        reached = np.isfinite(vs1)
-        gmid_grid, voc_grid, vs1 = gmid_grid[reached], voc_grid[reached], vs1[reached]
-        if not len(vs1):
+        if req.fingers is None:
+            gmid_grid, voc_grid, fingers = designed(req, typical, load, gmids, column)
+        else:
+            gmid_grid, voc_grid, fingers = pinned(req, typical, load, column)
+        if not len(voc_grid):
             continue
-
-        # fingers from the current density at the design point
-        per_finger = typical.at(["ID"], *typical.bias(vs1, voc_grid, req.vic, req.vdd))["ID"]
         current = voc_grid / load.rl_typical
-        fingers = np.ceil(current / per_finger - 1e-9).astype(int)
 
         # every corner and view once per distinct (fingers, VOC)
         pairs, back = np.unique(np.stack([fingers, np.round(voc_grid * 1e6).astype(int)]), axis=1,
@@ -389,21 +543,50 @@ def sweep(req, planes, load, corners, everything=False):
         gmid_list, voc_list, back_list = gmid_grid.tolist(), voc_grid.tolist(), back.tolist()
         finger_list, current_list = fingers.tolist(), (2 * current).tolist()
         fresh = [Candidate(gmid_list[i], voc_list[i], finger_list[i], current_list[i], rows[back_list[i]])
-                 for i in range(len(vs1))]
+                 for i in range(len(voc_grid))]
         candidates += fresh
         if not everything and choose(fresh, req.areq) is not None:
             break
     return candidates, info
 
 
+def designed(req, typical, load, gmids, vocs):
+    """Each reachable gm/ID and VOC at tt, with the fingers its current density needs."""
+    vs1 = solve_gmid(typical, gmids, vocs, req.vic, req.vdd)
+    gmid_grid, voc_grid = np.meshgrid(gmids, vocs, indexing="ij")
+    reached = np.isfinite(vs1)
+    gmid_grid, voc_grid, vs1 = gmid_grid[reached], voc_grid[reached], vs1[reached]
+    per_finger = typical.at(["ID"], *typical.bias(vs1, voc_grid, req.vic, req.vdd))["ID"]
+    fingers = np.ceil(voc_grid / load.rl_typical / per_finger - 1e-9).astype(int)
+    return gmid_grid, voc_grid, fingers
+
+
+def pinned(req, typical, load, vocs):
+    """Each VOC with the given fingers, and the gm/ID at tt that follows (NaN where tt has no point)."""
+    current = vocs / load.rl_typical / req.fingers
+    vs1, status = solve_current(typical, current, vocs, req.vic, req.vdd)
+    values = typical.at(["GM", "ID"], *typical.bias(vs1, vocs, req.vic, req.vdd))
+    gmid = np.where(status == HELD, values["GM"] / values["ID"], np.nan)
+    return gmid, np.asarray(vocs, float), np.full(len(vocs), req.fingers)
+
+
 # FAILURE
+def described(point):
+    gmid = "" if math.isnan(point.gmid) else f"gm/ID {point.gmid:.1f} S/A, "
+    return f"{gmid}VOC {point.voc:.3f} V, {point.fingers} fingers"
+
+
 def failure(req, candidates, corners, sweep_info):
     """Why no point holds: the corners without headroom, the gain short, or the corners that pull apart."""
     prefix = f"{DEVICE} has no design point"
-    if req.voc is None:
+    if req.tail == "tracking":
+        what = f"the tracking tail's VOC ({sweep_info['vocs'][0]:.3f} V at {TYPICAL})"
+    elif req.voc is None:
         what = f"every VOC from {VOC_SWEEP[0]:.3f} to {VOC_SWEEP[1]:.3f} V"
     else:
         what = f"VOC {req.voc:.3f} V"
+    if req.fingers is not None:
+        what += f" with {req.fingers} fingers"
     rule = f"VDSsat + {HEADROOM * 1e3:.0f} mV"
     if not candidates:
         gmids = sweep_info["gmids"]
@@ -432,11 +615,11 @@ def failure(req, candidates, corners, sweep_info):
         point = nearest(candidates, req.areq)
         corner, view, margin, _, _ = worst(point.rows)
         return (f"{prefix}: no one set of sizes holds the headroom at every corner; the nearest "
-                f"(gm/ID {point.gmid:.1f} S/A, VOC {point.voc:.3f} V, {point.fingers} fingers) has |VDS1| short of "
+                f"({described(point)}) has |VDS1| short of "
                 f"{rule} by {-margin:.0f} mV at {corner} ({view} view)")
     point, (corner, view, _, gain, _) = found
     return (f"{prefix}: gain short of {req.areq:g} at {corner} ({view} view): at most {gain:.3f} with the headroom "
-            f"held at every corner (gm/ID {point.gmid:.1f} S/A, VOC {point.voc:.3f} V, {point.fingers} fingers), "
+            f"held at every corner ({described(point)}), "
             f"{req.areq - gain:.3f} short")
 
 
@@ -527,7 +710,10 @@ def printed(rows):
             for key in ("gm_id", "vgs", "vs1", "vds", "vdsat", "margin", "gain", "f3db"):
                 line[key] = None
         shown.append(line)
-    return common.table(shown, COLUMNS)
+    columns = COLUMNS
+    if rows and "vsr" in rows[0]:
+        columns = COLUMNS[:3] + [("VSR V", "vsr", "{:.3f}")] + COLUMNS[3:]
+    return common.table(shown, columns)
 
 
 def bandwidth_line(rows, corners):
@@ -542,17 +728,39 @@ def bandwidth_line(rows, corners):
 
 
 def request_lines(req, corners, load, source):
-    voc = f"VOC {req.voc:.3f} V at tt" if req.voc is not None else \
-        f"VOC swept {VOC_SWEEP[0]:.3f} to {VOC_SWEEP[1]:.3f} V at tt"
+    if req.tail == "tracking":
+        voc = "VOC from the tracking tail"
+    elif req.voc is not None:
+        voc = f"VOC {req.voc:.3f} V at tt"
+    else:
+        voc = f"VOC swept {VOC_SWEEP[0]:.3f} to {VOC_SWEEP[1]:.3f} V at tt"
     low, high, step = req.gmid
-    return [
+    if req.fingers is None:
+        fingers = f"gm/ID {low:g} to {high:g} S/A in steps of {step:g}"
+    else:
+        fingers = f"{req.fingers} fingers per side as given"
+    lines = [
         f"RCV-1 request: {DEVICE} pair W {req.w:g} um L {req.l:g} um, n-well on VDD, Areq {req.areq:g}, {voc}",
-        f"  gm/ID {low:g} to {high:g} S/A in steps of {step:g}, VIC {req.vic:g} V, VDD {req.vdd:g} V, "
+        f"  {fingers}, VIC {req.vic:g} V, VDD {req.vdd:g} V, "
         f"{req.tail} tail, headroom |VDS1| >= VDSsat + {HEADROOM * 1e3:.0f} mV",
         f"  loads {LOAD} w {LOAD_W:g} um, {load.rl_typical / 1e3:.3f} kOhm at tt (kit view), "
         f"body {load.length:.3f} um; output load {source}",
-        f"  corners {', '.join(corner.name for corner in corners)}, resistor views {', '.join(VIEWS)}",
     ]
+    network = req.network
+    if network is not None:
+        lines += [
+            f"  tracking tail: VSET = VDD x {network.set_tap}/{network.set_segments} = {network.vset(req.vdd):.3f} V "
+            f"across {network.replica_segments} load segments by the replica pair device "
+            f"({network.replica.fingers} fingers), VSR across {network.track_segments} segments, "
+            f"tail {network.tail.fingers}:{network.replica_tail.fingers} {DEVICE} W {network.tail.w:g} um "
+            f"L {network.tail.l:g} um",
+            f"    VOC = {network.scale:g} x RL x (VSET / Rrep + VSR / Rtrack) = {network.intercept(req.vdd):.4f} V + "
+            f"{network.slope:.4f} x VSR, with VSR from the replica pair device's own current",
+            f"    not sized from the tables, written as given: switches {network.switch}, OTA pair {network.ota_pair}, "
+            f"OTA load {network.ota_load}, OTA tail {network.ota_tail} on NB",
+        ]
+    lines.append(f"  corners {', '.join(corner.name for corner in corners)}, resistor views {', '.join(VIEWS)}")
+    return lines
 
 
 # SIZES FILE
@@ -564,13 +772,37 @@ def sizes_data(req, candidate, load, rows):
         "load": {"dev": LOAD, "w": LOAD_W, "length": load.length, "segments": 1, "rl_tt": load.rl_typical},
         "corner": {},
     }
+    network = req.network
+    keys = ("voc", "rl", "id", "vs1", "vgs", "vds", "vsb", "vdsat", "gm_id", "gds_id", "gain", "pole", "f3db", "cload")
+    if network is not None:
+        keys += ("vsr", "itail", "pbias")
+        del data["tail"]
+        data.update(tracking_data(req))
+        data["corner"] = data.pop("corner")
     for row in rows:
         entry = data["corner"].setdefault(row["corner"], {})
         suffix = "_" + row["view"]
-        for key in ("voc", "rl", "id", "vs1", "vgs", "vds", "vsb", "vdsat", "gm_id", "gds_id", "gain", "pole", "f3db", "cload"):
+        for key in keys:
             entry[key + suffix] = row[key]
         entry["margin_mv" + suffix] = row["margin"] * 1e3
     return data
+
+
+def tracking_data(req):
+    network = req.network
+    ota = {}
+    for name, part in (("pair", network.ota_pair), ("load", network.ota_load), ("tail", network.ota_tail)):
+        ota.update({f"{name}_dev": part.dev, f"{name}_w": part.w, f"{name}_l": part.l, f"{name}_fingers": part.fingers})
+    tail, switch = network.tail, network.switch
+    return {
+        "tail": {"mode": "tracking", "dev": tail.dev, "w": tail.w, "l": tail.l, "fingers": tail.fingers,
+                 "replica_fingers": network.replica_tail.fingers},
+        "switch": {"dev": switch.dev, "w": switch.w, "l": switch.l, "fingers": switch.fingers},
+        "replica": {"fingers": network.replica.fingers, "segments": network.replica_segments,
+                    "track_segments": network.track_segments, "set_segments": network.set_segments,
+                    "set_tap": network.set_tap, "vset": network.vset(req.vdd)},
+        "ota": ota,
+    }
 
 
 # CHECK
@@ -635,21 +867,78 @@ def check_deck(req, corner, header, load, fingers, row):
     return "\n".join(lines)
 
 
+def string(name, top, bottom, segments, model, length, taps=None):
+    """Load segments in series from top to bottom, each with its own heads; taps names nodes by segments below."""
+    taps = taps or {}
+    nodes = [top] + [taps.get(segments - index, f"{name}_{index}") for index in range(1, segments)] + [bottom]
+    return [f"X{name}{index} {nodes[index]} {nodes[index + 1]} 0 {model} l={length:g}" for index in range(segments)]
+
+
+def tracking_deck(req, corner, header, load, fingers, row):
+    """The check deck with the whole tracking network in place of the ideal tail source."""
+    network = req.network
+    lines = check_deck(req, corner, header, load, fingers, row).splitlines()
+    model = sky130.resistor(LOAD).model(LOAD_W)
+    vset = network.vset(req.vdd)
+    tail, replica_tail, switch = network.tail, network.replica_tail, network.switch
+    ota_pair, ota_load, ota_tail = network.ota_pair, network.ota_load, network.ota_tail
+    bias = [
+        f"Ven en 0 {req.vdd:g}",
+        "Venb enb 0 0",
+        # NB from the receiver's reference, as a diode of the OTA tail's size
+        f"Inb vdd nb {NB_CURRENT * ota_tail.fingers:.6e}",
+        common.device("Xnb", "nb", "nb", "0", "0", ota_tail.dev, ota_tail.w, ota_tail.l, ota_tail.fingers),
+        common.device("Xota_a", "ota_x", "vdr", "ota_t", "0", ota_pair.dev, ota_pair.w, ota_pair.l, ota_pair.fingers),
+        common.device("Xota_b", "pbias", "vset", "ota_t", "0", ota_pair.dev, ota_pair.w, ota_pair.l,
+                      ota_pair.fingers),
+        common.device("Xota_c", "ota_x", "ota_x", "vdd", "vdd", ota_load.dev, ota_load.w, ota_load.l,
+                      ota_load.fingers),
+        common.device("Xota_d", "pbias", "ota_x", "vdd", "vdd", ota_load.dev, ota_load.w, ota_load.l,
+                      ota_load.fingers),
+        common.device("Xota_t", "ota_t", "nb", "0", "0", ota_tail.dev, ota_tail.w, ota_tail.l, ota_tail.fingers),
+        "Vtail vdd tail_source 0",
+        common.device("Xtail", "td", "pbias", "tail_source", "vdd", DEVICE, tail.w, tail.l, tail.fingers),
+        common.device("Xtail_replica", "vsr", "pbias", "vdd", "vdd", DEVICE, replica_tail.w, replica_tail.l,
+                      replica_tail.fingers),
+        common.device("Xswitch_on", "s", "enb", "td", "vdd", DEVICE, switch.w, switch.l, switch.fingers),
+        common.device("Xswitch_off", "0", "en", "td", "vdd", DEVICE, switch.w, switch.l, switch.fingers),
+        common.device("Xreplica", "vdr", "ic", "vsr", "vdd", DEVICE, req.w, req.l, network.replica.fingers),
+        *string("rep", "vdr", "0", network.replica_segments, model, load.length),
+        *string("track", "vsr", "0", network.track_segments, model, load.length),
+        *string("set", "vdd", "0", network.set_segments, model, load.length, {network.set_tap: "vset"}),
+    ]
+    tail_line = next(index for index, line in enumerate(lines) if line.startswith("Itail "))
+    lines[tail_line:tail_line + 1] = bias
+    seed = next(index for index, line in enumerate(lines) if line.startswith(".nodeset"))
+    lines[seed] += (f" v(vsr)={row['vsr']:.4f} v(vdr)={vset:.4f} v(vset)={vset:.4f} v(pbias)={row['pbias']:.4f}"
+                    f" v(td)={min(row['vs1'] + 0.05, req.vdd):.4f}")
+    show = lines.index("print id1 id2 voc1 voc2 vs1 id_bias")
+    lines[show:show] = ["let vsr = v(vsr)", "let pbias = v(pbias)", "let itail = abs(i(vtail))",
+                        "let vset = v(vset)", "let vdr = v(vdr)", "print vsr pbias itail vset vdr"]
+    return "\n".join(lines)
+
+
 def check(req, args, corners, load, fingers, rows):
     chosen = common.checked_corners(args, corners)
     kit = {row["corner"]: row for row in rows if row["view"] == "kit"}
-    decks = {corner.name: check_deck(req, corner, args.header, load, fingers, kit[corner.name]) for corner in chosen}
+    make = tracking_deck if req.network is not None else check_deck
+    decks = {corner.name: make(req, corner, args.header, load, fingers, kit[corner.name]) for corner in chosen}
     results = common.simulate(decks, jobs=args.jobs)
     table = []
     for corner in chosen:
         got = results[corner.name]
         row = kit[corner.name]
-        for figure, kind, predicted, key in (
-                ("gain", "gain", row["gain"], "gain"), ("id1 A", "current", row["id"], "id1"),
-                ("id at bias A", "current", row["id"], "id_bias"),
-                ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["pole"], "pole"),
-                ("VOC1 V", "voltage", row["voc"], "voc1"),
-                ("VS1 V", "voltage", row["vs1"], "vs1")):
+        figures = [("gain", "gain", row["gain"], "gain"), ("id1 A", "current", row["id"], "id1"),
+                   ("id at bias A", "current", row["id"], "id_bias"),
+                   ("f-3dB Hz", "bandwidth", row["f3db"], "f3db"), ("pole Hz", "bandwidth", row["pole"], "pole"),
+                   ("VOC1 V", "voltage", row["voc"], "voc1"),
+                   ("VS1 V", "voltage", row["vs1"], "vs1")]
+        if req.network is not None:
+            figures += [("tail A", "current", row["itail"], "itail"), ("VSR V", "voltage", row["vsr"], "vsr"),
+                        ("PBIAS V", "voltage", row["pbias"], "pbias"),
+                        ("VSET V", "voltage", req.network.vset(req.vdd), "vset"),
+                        ("VDR V", "voltage", req.network.vset(req.vdd), "vdr")]
+        for figure, kind, predicted, key in figures:
             if key not in got:
                 raise RuntimeError(f"check run at {corner.name} printed no {key}")
             table.append({"corner": corner.name, "figure": figure, "predicted": predicted, "simulated": got[key],
@@ -672,6 +961,10 @@ def prepare(req, corners, root, jobs):
     planes = {name: Plane(table, req.l) for name, table in tables.items()}
     capacitance, source = cloads(req, design, root, jobs)
     load = Load(length, typical.value(length, "kit"), resistors, capacitance)
+    if req.network is not None:
+        tail = req.network.tail
+        tails = common.tables(DEVICE, tail.w, tail.l, design, req.vdd, req.vdd, root, jobs)
+        load = replace(load, tracking=tracking(req, planes, load, tails))
     return planes, load, source
 
 
@@ -731,8 +1024,7 @@ def run(args, argv):
     print()
     if result.message is not None:
         if rows:
-            print(f"best point of {result.typical}: gm/ID {chosen.gmid:.1f} S/A at design, VOC {chosen.voc:.3f} V, "
-                  f"{chosen.fingers} fingers per side")
+            print(f"best point of {result.typical}: {described(chosen)} per side")
             print(printed(rows))
         raise common.NoDesignPoint(result.message)
 
@@ -746,6 +1038,13 @@ def run(args, argv):
           f"{load.rl_typical / 1e3:.3f} kOhm at tt (kit view)")
     print(f"tail   {req.tail}, VOC {chosen.voc:.3f} V at tt, 2 x {chosen.current / 2 * 1e6:.2f} uA at tt (kit view), "
           f"VDD - VS1 at least {req.vdd - max(row['vs1'] for row in rows):.3f} V")
+    if req.network is not None:
+        network = req.network
+        vocs = [row["voc"] for row in rows]
+        print(f"       {network.tail} and a replica tail of {network.replica_tail.fingers}, VOC {min(vocs):.3f} to "
+              f"{max(vocs):.3f} V over the corners and views")
+        print(f"       replica pair device {DEVICE} W {req.w:g} um L {req.l:g} um x {network.replica.fingers}, "
+              f"{network.replica_segments} + {network.track_segments} + {network.set_segments} load segments")
 
     # A check that can't run raises before the sizes file is written
     if args.check:
