@@ -7,6 +7,7 @@ import numpy as np
 
 from cabix import spec
 from cabix.lut.table import LutError
+from cabix.pdk import sky130
 from cabix.size import common
 
 STAGE = "rcv2"
@@ -26,6 +27,15 @@ PAIR_VSB = 0.9
 
 # Finding 3's tail current, against which the gm/ID that a load needs is printed
 BUDGET = 40e-6
+
+# NB carries 5 uA a finger of nfet_01v8 W 2 um L 1 um, from IBIAS in the receiver
+NB_CURRENT = 5e-6
+SWITCH_DEVICE = "nfet_01v8"
+SWITCH_SIZE = (2.0, 0.15, 1)
+
+# The output stage's PMOS and NMOS take these shares of the mirror's and the tail's fingers,
+# so that it carries a quarter of one side's current and trips at RCV-2's balanced output
+STAGE_SHARES = (4, 8)
 
 
 @dataclass(frozen=True)
@@ -70,6 +80,16 @@ class Request:
     imax: float
     w: float
     l: float
+    mirror_l: float | None = None
+    mirror_fingers: int | None = None
+    tail_fingers: int | None = None
+    nb: float = NB_CURRENT
+    switch: tuple = SWITCH_SIZE
+
+    @property
+    def current(self):
+        """The current per side that the tail's fingers on NB fix, or None where it is sized."""
+        return None if self.tail_fingers is None else self.nb * self.tail_fingers / 2
 
     @property
     def bandwidth(self):
@@ -105,6 +125,12 @@ def add_arguments(parser):
     parser.add_argument("--gmid3", help="mirror gm3/ID in S/A (default: where gds3/ID is least, then swept)")
     parser.add_argument("--gmid-tail", default="12", help="tail gm/ID in S/A at tt, setting its fingers (default 12)")
     parser.add_argument("--bitrate", default="500e6", help="bit rate in b/s; the stage needs 0.7 times it as bandwidth")
+    parser.add_argument("--mirror-l", help="mirror L in um (default 0.5)")
+    parser.add_argument("--mirror-fingers", help="mirror fingers per side (default: from gm3/ID); needs --tail-fingers")
+    parser.add_argument("--tail-fingers", help="tail fingers on NB, which fix the current (default: from --gmid-tail)")
+    parser.add_argument("--nb", help="current of one tail finger on NB, with --tail-fingers (default 5u)")
+    parser.add_argument("--switch", help=f"W:L:FINGERS of each EN steering switch, {SWITCH_DEVICE}, not sized "
+                                         f"(default 2:0.15:1)")
 
 
 def request_of(args):
@@ -115,6 +141,31 @@ def request_of(args):
     grid = tuple(float(value) for value in np.round(np.arange(low, high + step / 2, step), 6))
     w = common.positive(args.w, "--w")
     l = common.positive(args.l, "--l")
+    mirror_fingers = tail_fingers = None
+    if args.tail_fingers is not None:
+        tail_fingers = common.count(args.tail_fingers, "--tail-fingers")
+    if args.mirror_fingers is not None:
+        mirror_fingers = common.count(args.mirror_fingers, "--mirror-fingers")
+        if tail_fingers is None:
+            raise ValueError("--mirror-fingers needs --tail-fingers, whose fingers on NB fix the current")
+    for name, value, share in (("--mirror-fingers", mirror_fingers, STAGE_SHARES[0]),
+                               ("--tail-fingers", tail_fingers, STAGE_SHARES[1])):
+        if value is not None and value % share:
+            raise ValueError(f"{name} {value}: the output stage takes 1/{share} of them, so they must be a "
+                             f"multiple of {share}")
+    nb = NB_CURRENT
+    if args.nb is not None:
+        if tail_fingers is None:
+            raise ValueError("--nb sets the tail's current with --tail-fingers; give both")
+        nb = common.positive(args.nb, "--nb")
+    switch = SWITCH_SIZE
+    if args.switch is not None:
+        parts = args.switch.split(":")
+        if len(parts) != 3:
+            raise ValueError(f"--switch {args.switch!r} is not W:L:FINGERS")
+        switch = (common.positive(parts[0], "--switch"), common.positive(parts[1], "--switch"),
+                  common.count(parts[2], "--switch"))
+        sky130.check_size(SWITCH_DEVICE, switch[0], switch[1])
     return Request(
         areq=common.positive(args.areq, "--areq"),
         cl=common.positive(args.cl, "--cl"),
@@ -123,15 +174,21 @@ def request_of(args):
         gmid3=common.positive(args.gmid3, "--gmid3") if args.gmid3 is not None else None,
         tail_gmid=common.positive(args.gmid_tail, "--gmid-tail"),
         imax=common.positive(args.imax, "--imax") if args.imax is not None else None,
-        w=w, l=l)
+        w=w, l=l,
+        mirror_l=common.positive(args.mirror_l, "--mirror-l") if args.mirror_l is not None else None,
+        mirror_fingers=mirror_fingers, tail_fingers=tail_fingers,
+        nb=nb, switch=switch)
 
 
-def topology_of(args):
+def topology_of(args, request=None):
     topology = TOPOLOGIES[args.topology]
     if args.well:
         if not topology.flipped:
             raise ValueError("--well sets the n-well of a PMOS pair; only --topology complementary has one")
         topology = replace(topology, body="rail" if args.well == "vdd" else "source")
+    if request is not None and request.mirror_l is not None:
+        topology = replace(topology, mirror=replace(topology.mirror, l=request.mirror_l))
+        sky130.check_size(topology.mirror.dev, topology.mirror.w, topology.mirror.l)
     return topology
 
 
@@ -527,6 +584,83 @@ def design_of(base, index, current):
                   int(whole(2 * current, base["jt"][index])), float(base["gm1"][index]), float(base["gm3"][index]))
 
 
+# FIXED CURRENT
+# The most pair fingers tried when the tail's fingers on NB fix the current
+PAIR_FINGERS = 64
+
+
+def fixed_current(stage, request, rows, mirror):
+    """Every pair finger count at the current that the tail's fingers on NB fix, at every row at once."""
+    current = request.current
+    fingers = np.arange(1, PAIR_FINGERS + 1)
+    ops = []
+    for row in rows:
+        op = stage.operate(row, current / fingers, current / mirror, 2 * current / request.tail_fingers)
+        op["GAIN"], op["BW"] = response(op, current, fingers, mirror, request.cl)
+        ops.append(op)
+    return fingers, ops
+
+
+def balanced(fingers, held, margin):
+    """Index of the largest least margin among the counts that hold, the fewer fingers of equal ones; None if none."""
+    best = None
+    for index in range(len(fingers)):
+        if held[index] and (best is None or (margin[index], -fingers[index]) > (margin[best], -fingers[best])):
+            best = index
+    return best
+
+
+def nearest_count(fingers, ranks, sizes):
+    """Index of the count nearest to holding: its hardest miss of the highest rank, then the least shortfall."""
+    return min(range(len(fingers)), key=lambda index: (-ranks[index], sizes[index], fingers[index]))
+
+
+def fixed_search(stage, request, rows, design_row, mirror):
+    """The pair's fingers at the fixed current: the count that leaves the most margin on the nearer of gain and
+    bandwidth at its worst row, or, where none holds, the count nearest to holding and its reason."""
+    fingers, ops = fixed_current(stage, request, rows, mirror)
+    with np.errstate(invalid="ignore"):
+        held = np.all([holds(request, op) & (op["BW"] >= request.bandwidth) for op in ops], axis=0)
+        margin = np.min([np.minimum(op["GAIN"] / request.areq, op["BW"] / request.bandwidth) for op in ops], axis=0)
+    pick = balanced(fingers, held, margin)
+    miss = None
+    if pick is None:
+        ranks, sizes = np.full(len(fingers), 4), np.zeros(len(fingers))
+        with np.errstate(invalid="ignore"):
+            for level, short in ((3, lambda op: request.bandwidth - op["BW"]),
+                                 (2, lambda op: request.areq - op["GAIN"]),
+                                 (1, lambda op: -np.minimum.reduce([op["PAIR"], op["MIRROR"], op["TAIL"]])),
+                                 (0, lambda op: (~op["INSIDE"]).astype(float))):
+                worst_short = np.nan_to_num(np.max([short(op) for op in ops], axis=0), nan=1.0)
+                ranks = np.where(worst_short > 0, level, ranks)
+                sizes = np.where(worst_short > 0, worst_short, sizes)
+        pick = nearest_count(fingers, ranks, sizes)
+    at_design = stage.operate(design_row, request.current / fingers[pick], request.current / mirror,
+                              2 * request.current / request.tail_fingers)
+    design = Design(request.current, int(fingers[pick]), int(mirror), int(request.tail_fingers),
+                    float(at_design["GM1_ID"][0]), float(at_design["GM3_ID"][0]))
+    table = evaluate(stage, request, rows, design)
+    if not held[pick]:
+        misses = fixed_misses(stage, request, rows, design, table)
+        hardest = [found for found in misses if found[0] == ranks[pick]]
+        miss = hardest[worst([-found[1] for found in hardest])][2]
+    return design, table, miss
+
+
+def fixed_misses(stage, request, rows, design, table):
+    """Every miss of one whole design as (rank, size, text), with the bandwidth at its own current."""
+    ops = [{key: np.atleast_1d(value) for key, value in op.items()} for op in table]
+    found = [miss for miss in shortfalls(stage, request, rows, ops, 0) if miss[0] < 3]
+    for row, op in zip(rows, table):
+        if op["INSIDE"] and op["BW"] < request.bandwidth:
+            short = request.bandwidth - op["BW"]
+            found.append((3, short, f"{stage.pair.dev} pair at {row.name}: bandwidth {op['BW'] / 1e6:.0f} MHz into "
+                                    f"{op['CL'] * 1e15:.1f} fF at {design.current * 1e6:.2f} uA per side "
+                                    f"({design.n1} pair, {design.n3} mirror and {design.nt} tail fingers), "
+                                    f"{short / 1e6:.0f} MHz short of {request.bandwidth / 1e6:.0f} MHz"))
+    return found
+
+
 def search(stage, request, rows, base):
     """Least current per side that holds at every row, over every candidate of the sweep.
 
@@ -739,6 +873,7 @@ class Outcome:
     reason: str
     pick: int
     tt_reason: str
+    nearest: tuple = None
 
 
 def size(stage, request, rows, design_row):
@@ -762,6 +897,15 @@ def size(stage, request, rows, design_row):
     else:
         only = {key: values[paper] for key, values in base["op"].items()}
         tt_reason = reason(stage, request, [design_row], [only], int(np.sum(paper)))[1]
+    if request.current is not None:
+        mirror = request.mirror_fingers
+        if mirror is None:
+            v3 = diode_voltages(stage, design_row.corner.name, choice[0])
+            mirror = int(whole(request.current, stage.diode(design_row.corner.name, v3)["ID"])[0])
+        design, table, miss = fixed_search(stage, request, rows, design_row, mirror)
+        if miss is None:
+            return Outcome(stage, choice, base, tt_design, design, table, None, None, pick, tt_reason)
+        return Outcome(stage, choice, base, tt_design, None, None, None, miss, pick, tt_reason, (design, table))
     found, ops, currents = search(stage, request, rows, base)
     design, table = found if found else (None, None)
     why = None
@@ -774,6 +918,10 @@ def size(stage, request, rows, design_row):
 
 def fallback(stage, request, rows, outcome):
     """The point to show when nothing holds: Algorithm 2's point at tt, or its candidate with the most headroom."""
+    if outcome.nearest:
+        design, table = outcome.nearest
+        return (f"the design nearest to holding at the tail's {design.current * 1e6:.2f} uA per side "
+                f"({design.n1} pair fingers), at every corner:", design, table)
     if outcome.tt_design:
         return ("Algorithm 2's point at tt, held at every corner:", outcome.tt_design,
                 evaluate(stage, request, rows, outcome.tt_design))
@@ -804,7 +952,7 @@ def run(args, argv):
     else:
         design_row = common_modes(args, [design_corner])[0]
     needed = list(corners) + ([design_corner] if design_row.corner not in corners else [])
-    topology = topology_of(args)
+    topology = topology_of(args, request)
     stage = Stage(topology, request, needed, args.lut, args.jobs)
 
     outcome = size(stage, request, rows, design_row)
@@ -812,8 +960,13 @@ def run(args, argv):
           f"{request.bandwidth / 1e6:.0f} MHz ({SHARE:g} x {request.bitrate / 1e6:g} Mb/s) into "
           f"{request.cl * 1e15:g} fF, VDD {VDD:g} V, VIC {source_text(args, rows)}"
           + (f", tail current at most {request.imax * 1e6:g} uA" if request.imax else ""))
-    print(f"devices: pair {stage.pair}, mirror {stage.mirror}, tail {stage.tail} "
-          f"(tail fingers set at gm/ID {request.tail_gmid:g} S/A at tt)")
+    if request.current is None:
+        fingers = f"tail fingers set at gm/ID {request.tail_gmid:g} S/A at tt"
+    else:
+        given = "" if request.mirror_fingers is None else f", {request.mirror_fingers} mirror fingers"
+        fingers = (f"{request.tail_fingers} tail fingers on NB at {request.nb * 1e6:g} uA each, "
+                   f"{request.current * 1e6:g} uA per side{given}")
+    print(f"devices: pair {stage.pair}, mirror {stage.mirror}, tail {stage.tail} ({fingers})")
     print_algorithm(outcome, request)
 
     design, table = outcome.design, outcome.table
@@ -827,6 +980,8 @@ def run(args, argv):
         print()
     print_table(rows, table, request, topology.flipped)
     print(describe(stage, shown))
+    if not topology.flipped:
+        print(stage_line(stage, shown, rows, table))
     print(paper_figures(table))
     hot = ceilings(stage, rows, table)
     if native:
@@ -864,7 +1019,12 @@ def print_algorithm(outcome, request):
     else:
         print(f"Algorithm 2 at tt: no gm1/ID of {request.gmid[0]:g} to {request.gmid[-1]:g} S/A holds with gm3/ID "
               f"{gm3:g} S/A; {outcome.tt_reason}")
-    if outcome.design:
+    if outcome.design and request.current is not None:
+        design = outcome.design
+        print(f"held at every corner: {design.n1} pair fingers at the tail's {design.current * 1e6:.2f} uA per side "
+              f"(gm1/ID {design.gm1:.1f} S/A at tt), the count with the most margin on the nearer of gain and "
+              f"bandwidth")
+    elif outcome.design:
         design = outcome.design
         swept = "" if request.gmid3 is not None else f", gm3/ID swept from {GM3_LOW:g} S/A"
         print(f"held at every corner: least current {design.current * 1e6:.2f} uA per side at gm1/ID {design.gm1:g} "
@@ -881,6 +1041,26 @@ def print_alternatives(request, rows, design_row, corners, args):
             print(f"{label}: holds at every corner at {outcome.design.current * 1e6:.2f} uA per side")
         else:
             print(f"{label}: no design point; {outcome.reason}")
+
+
+def output_stage(stage, design):
+    """The output stage's PMOS and NMOS as parts with fingers, or None where the shares don't divide."""
+    pmos, nmos = divmod(design.n3, STAGE_SHARES[0]), divmod(design.nt, STAGE_SHARES[1])
+    if pmos[1] or nmos[1] or not (pmos[0] and nmos[0]):
+        return None
+    return (stage.mirror, pmos[0]), (stage.tail, nmos[0])
+
+
+def stage_line(stage, design, rows, table):
+    found = output_stage(stage, design)
+    if found is None:
+        return (f"output stage: not written, {design.n3} mirror and {design.nt} tail fingers are not multiples "
+                f"of {STAGE_SHARES[0]} and {STAGE_SHARES[1]}")
+    (pmos, pmos_fingers), (nmos, nmos_fingers) = found
+    gate = [pmos_fingers * float(points(stage.tables["mirror"][row.corner.name], pmos.l, op["V3"], op["V3"], 0.0,
+                                        ["CGG"])["CGG"][0]) for row, op in zip(rows, table)]
+    return (f"output stage: {pmos} x {pmos_fingers} and {nmos} x {nmos_fingers} on NB; its PMOS gate puts "
+            f"{min(gate) * 1e15:.0f} to {max(gate) * 1e15:.0f} fF on the output, which --cl does not hold")
 
 
 def source_text(args, rows):
@@ -1015,11 +1195,20 @@ def sizes_data(stage, request, design, rows, table):
             corners.setdefault(row.corner.name, {}).update(entry)
         else:
             corners.setdefault(row.corner.name, {})[row.view] = entry
-    return {
+    data = {
         "topology": stage.topology.name, "areq": request.areq, "cl": request.cl, "bandwidth": request.bandwidth,
         "id": design.current, "tail_current": 2 * design.current, "gm1_id": design.gm1, "gm3_id": design.gm3,
         "pair": {"dev": stage.pair.dev, "w": stage.pair.w, "l": stage.pair.l, "fingers": design.n1},
         "mirror": {"dev": stage.mirror.dev, "w": stage.mirror.w, "l": stage.mirror.l, "fingers": design.n3},
         "tail": {"dev": stage.tail.dev, "w": stage.tail.w, "l": stage.tail.l, "fingers": design.nt},
-        "corner": corners,
     }
+    found = output_stage(stage, design) if not stage.topology.flipped else None
+    if found is not None:
+        (pmos, pmos_fingers), (nmos, nmos_fingers) = found
+        data["stage"] = {"pmos_dev": pmos.dev, "pmos_w": pmos.w, "pmos_l": pmos.l, "pmos_fingers": pmos_fingers,
+                         "nmos_dev": nmos.dev, "nmos_w": nmos.w, "nmos_l": nmos.l, "nmos_fingers": nmos_fingers}
+    if not stage.topology.flipped:
+        w, l, fingers = request.switch
+        data["switch"] = {"dev": SWITCH_DEVICE, "w": w, "l": l, "fingers": fingers}
+    data["corner"] = corners
+    return data
