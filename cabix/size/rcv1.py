@@ -377,12 +377,13 @@ def tracking(req, planes, load, tails):
                 raise common.NoDesignPoint(
                     f"the replica pair device ({network.replica.fingers} fingers) is {where} at {name} ({view} view) "
                     f"with VSET / Rrep = {replica[index] * 1e6:.2f} uA and its drain at VSET = {vset:.3f} V")
-            voc = network.intercept(req.vdd) + network.slope * vsr[index]
-            replica_tail = replica[index] + vsr[index] / (network.track_segments * rl[index])
-            vsg = tails[name].lookup("VGS", L=tail.l, VDS=req.vdd - vsr[index], VSB=0.0,
-                                     ID_W=replica_tail / tail.fingers / tail.w)
-            found[(name, view)] = {"vsr": float(vsr[index]), "voc": float(voc),
-                                   "itail": 2 * network.scale * replica_tail, "pbias": req.vdd - float(vsg)}
+        voc = network.intercept(req.vdd) + network.slope * vsr
+        replica_tail = replica + vsr / (network.track_segments * rl)
+        vsg = tails[name].lookup("VGS", L=tail.l, VDS=req.vdd - vsr, VSB=0.0, ID_W=replica_tail / tail.fingers / tail.w)
+        for index, view in enumerate(VIEWS):
+            found[(name, view)] = {"vsr": float(vsr[index]), "voc": float(voc[index]),
+                                   "itail": float(2 * network.scale * replica_tail[index]),
+                                   "pbias": req.vdd - float(vsg[index])}
     return found
 
 
