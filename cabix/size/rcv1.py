@@ -903,6 +903,7 @@ def tracking_deck(req, corner, header, load, fingers, row):
                       replica_tail.fingers),
         common.device("Xswitch_on", "s", "enb", "td", "vdd", DEVICE, switch.w, switch.l, switch.fingers),
         common.device("Xswitch_off", "0", "en", "td", "vdd", DEVICE, switch.w, switch.l, switch.fingers),
+        # the replica's gate is VREF, held here at its DC level so that only the pair sees the drive
         common.device("Xreplica", "vdr", "ic", "vsr", "vdd", DEVICE, req.w, req.l, network.replica.fingers),
         *string("rep", "vdr", "0", network.replica_segments, model, load.length),
         *string("track", "vsr", "0", network.track_segments, model, load.length),
