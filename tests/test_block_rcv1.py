@@ -152,7 +152,7 @@ def edited(tmp_path, old, new):
     ("length = 8.225", "length = true", r"\[rcv1.load\] length = True is not a length"),
     ("pair_fingers = 2", "pair_fingers = 3", r"\[rcv1.ota\] pair_fingers = 3 is odd"),
     ("set_tap = 4", "set_tap = 16", r"\[rcv1.replica\] set_tap = 16 must lie inside"),
-    ('tail_mode = "tracking"', 'tail_mode = "mirror"', r"\[rcv1\] tail_mode = 'mirror'"),
+    ('mode = "tracking"', 'mode = "mirror"', r"\[rcv1.tail\] mode = 'mirror'"),
     ('well = "vdd"', 'well = "source"', r"\[rcv1.pair\] well = 'source'"),
     ("w = 1.41", "w = 1.4 1", "not TOML"),
 ])
@@ -162,7 +162,8 @@ def test_garbled_sizes_fail_naming_the_value(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('[rcv1.tail]\ndev = "pfet_01v8_lvt"', '[rcv1.tail]\ndev = "nokit"', r"\[rcv1.tail\] device 'nokit'"),
+    ('[rcv1.tail]\nmode = "tracking"\ndev = "pfet_01v8_lvt"', '[rcv1.tail]\nmode = "tracking"\ndev = "nokit"',
+     r"\[rcv1.tail\] device 'nokit'"),
     ("w = 1.41", "w = 1.4", r"\[rcv1.load\] ResArray: w = 1.4 um is not a drawn width"),
     ("pair_l = 0.57", "pair_l = 0.35", r"\[rcv1.ota\] nfet_03v3_nvt: L = 0.350 um is below"),
     ("replica_fingers = 4", "replica_fingers = 3", r"\[rcv1.tail\] 3:17 fingers have no common-centroid pattern"),
