@@ -466,7 +466,7 @@ N 340 2130 340 2110 {lab=VDDRX}
 C {lab_pin.sym} 340 2110 0 1 {name=lab198 lab=VDDRX}
 N 340 2160 360 2160 {lab=VDDRX}
 C {lab_pin.sym} 360 2160 0 1 {name=lab199 lab=VDDRX}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2160 0 0 {name=nand_buffer_PULLUP_MA W=1 L=0.15 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 2160 0 0 {name=nand_buffer_PULLUP_MA W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt}
 N 660 2190 660 2210 {lab=Y}
 C {lab_pin.sym} 660 2210 0 1 {name=lab200 lab=Y}
 N 620 2160 600 2160 {lab=OUT3}
@@ -475,7 +475,7 @@ N 660 2130 660 2110 {lab=VDDRX}
 C {lab_pin.sym} 660 2110 0 1 {name=lab202 lab=VDDRX}
 N 660 2160 680 2160 {lab=VDDRX}
 C {lab_pin.sym} 680 2160 0 1 {name=lab203 lab=VDDRX}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2160 0 0 {name=nand_buffer_PULLUP_MB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2160 0 0 {name=nand_buffer_PULLUP_MB W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt}
 N 980 2190 980 2210 {lab=Y}
 C {lab_pin.sym} 980 2210 0 1 {name=lab204 lab=Y}
 N 940 2160 920 2160 {lab=EN}
@@ -484,7 +484,7 @@ N 980 2130 980 2110 {lab=VDDRX}
 C {lab_pin.sym} 980 2110 0 1 {name=lab206 lab=VDDRX}
 N 980 2160 1000 2160 {lab=VDDRX}
 C {lab_pin.sym} 1000 2160 0 1 {name=lab207 lab=VDDRX}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2160 0 0 {name=nand_buffer_PULLUP_ME W=1 L=0.15 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2160 0 0 {name=nand_buffer_PULLUP_ME W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt}
 N 1300 2190 1300 2210 {lab=ENB}
 C {lab_pin.sym} 1300 2210 0 1 {name=lab208 lab=ENB}
 N 1260 2160 1240 2160 {lab=EN}
@@ -493,7 +493,7 @@ N 1300 2130 1300 2110 {lab=VDDRX}
 C {lab_pin.sym} 1300 2110 0 1 {name=lab210 lab=VDDRX}
 N 1300 2160 1320 2160 {lab=VDDRX}
 C {lab_pin.sym} 1320 2160 0 1 {name=lab211 lab=VDDRX}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2160 0 0 {name=nand_buffer_INVERTER_MA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2160 0 0 {name=nand_buffer_INVERTER_MA W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt}
 N 1620 2190 1620 2210 {lab=OUT}
 C {lab_pin.sym} 1620 2210 0 1 {name=lab212 lab=OUT}
 N 1580 2160 1560 2160 {lab=Y}
@@ -502,7 +502,7 @@ N 1620 2130 1620 2110 {lab=VDDRX}
 C {lab_pin.sym} 1620 2110 0 1 {name=lab214 lab=VDDRX}
 N 1620 2160 1640 2160 {lab=VDDRX}
 C {lab_pin.sym} 1640 2160 0 1 {name=lab215 lab=VDDRX}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=nand_buffer_SERIES_MC W=1 L=0.15 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=nand_buffer_SERIES_MC W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt}
 N 20 2370 20 2350 {lab=Y}
 C {lab_pin.sym} 20 2350 0 1 {name=lab216 lab=Y}
 N -20 2400 -40 2400 {lab=OUT3}
@@ -511,7 +511,7 @@ N 20 2430 20 2450 {lab=NX}
 C {lab_pin.sym} 20 2450 0 1 {name=lab218 lab=NX}
 N 20 2400 40 2400 {lab=VSS}
 C {lab_pin.sym} 40 2400 0 1 {name=lab219 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=nand_buffer_SERIES_MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2400 0 0 {name=nand_buffer_SERIES_MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt}
 N 340 2370 340 2350 {lab=VSS}
 C {lab_pin.sym} 340 2350 0 1 {name=lab220 lab=VSS}
 N 300 2400 280 2400 {lab=EN}
@@ -520,7 +520,7 @@ N 340 2430 340 2450 {lab=NX}
 C {lab_pin.sym} 340 2450 0 1 {name=lab222 lab=NX}
 N 340 2400 360 2400 {lab=VSS}
 C {lab_pin.sym} 360 2400 0 1 {name=lab223 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2400 0 0 {name=nand_buffer_PULLDOWN_ME W=1 L=0.15 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 2400 0 0 {name=nand_buffer_PULLDOWN_ME W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt}
 N 660 2370 660 2350 {lab=ENB}
 C {lab_pin.sym} 660 2350 0 1 {name=lab224 lab=ENB}
 N 620 2400 600 2400 {lab=EN}
@@ -529,7 +529,7 @@ N 660 2430 660 2450 {lab=VSS}
 C {lab_pin.sym} 660 2450 0 1 {name=lab226 lab=VSS}
 N 660 2400 680 2400 {lab=VSS}
 C {lab_pin.sym} 680 2400 0 1 {name=lab227 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2400 0 0 {name=nand_buffer_PULLDOWN_MI W=1 L=0.15 nf=1 mult=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 2400 0 0 {name=nand_buffer_PULLDOWN_MI W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt}
 N 980 2370 980 2350 {lab=OUT}
 C {lab_pin.sym} 980 2350 0 1 {name=lab228 lab=OUT}
 N 940 2400 920 2400 {lab=Y}
