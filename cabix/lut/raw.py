@@ -8,7 +8,7 @@ class RawError(RuntimeError):
 
 
 def read(path):
-    """Plots of an ngspice binary raw file, in order, each a dict of real vectors by name."""
+    """Plots of an ngspice binary raw file, in order, each a dict of vectors by name (complex for .ac)."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"raw file {path} is missing")
@@ -21,13 +21,13 @@ def read(path):
             raise RawError(f"{path}: header without a Binary: section at byte {at}")
         header = data[at:marker].decode("latin-1")
         names, points, flags = _header(header, path)
-        if "complex" in flags:
-            raise RawError(f"{path}: complex plots are not read here")
+        # A complex plot stores every vector, its scale too, as real and imaginary doubles
+        kind = "<c16" if "complex" in flags else "<f8"
         start = marker + len(b"Binary:\n")
-        size = 8 * len(names) * points
+        size = np.dtype(kind).itemsize * len(names) * points
         if start + size > len(data):
             raise RawError(f"{path}: plot holds {points} points but the file ends early")
-        values = np.frombuffer(data, dtype="<f8", count=len(names) * points, offset=start)
+        values = np.frombuffer(data, dtype=kind, count=len(names) * points, offset=start)
         values = values.reshape(points, len(names))
         plots.append({name: values[:, index].copy() for index, name in enumerate(names)})
         at = start + size
