@@ -31,9 +31,12 @@ RANGES = {"S1": (0.3, 1.05), "OUTA": (0.12, 0.5), "OUTB": (0.12, 0.5), "VSR": (0
           "VDR": (0.2, 0.4), "VSET": (0.25, 0.35), "PBIAS": (0.15, 1.05)}
 
 # A point out of range is solved again by source stepping alone, skipping the seeded first iteration.
-# Every later analysis of that view solves its own point the same way.
+# Every later analysis of that view solves its own point the same way. Where both solves agree on a
+# point between the rails, the point is the circuit's own (a planted fault's, say) and is measured.
 PLAIN = "option noopiter=0 gminsteps=1 srcsteps=1"
 STEPPED = "option noopiter gminsteps=0 srcsteps=1"
+AGREE = 1e-3
+RAIL = 0.05
 
 # Figure, net
 PROBES = {"vs1_v": "S1", "voc1_v": "OUTA", "vsr_v": "VSR", "vdr_v": "VDR", "vset_v": "VSET", "pbias_v": "PBIAS",
@@ -135,17 +138,29 @@ def deck(title, header, netlist, cell):
 
 # STEPS
 def operating_point(session, what):
-    """A seeded .op checked for range, solved again by source stepping when it is out."""
-    problems = []
+    """A seeded .op checked for range, and the ranges that later points of the view are held to."""
+    points, problems = [], []
     for options in (PLAIN, STEPPED):
         session.run(options, "op", what=what)
         values = session.vectors("op", *(node(net) for net in RANGES), what=what)
         found = {net: float(values[node(net)][0]) for net in RANGES if node(net) in values}
         try:
             measure.check_nodes(found, RANGES)
-            return found
+            return found, RANGES
         except measure.MeasureError as error:
+            points.append(found)
             problems.append(str(error))
+
+    seeded, stepped = points
+    rails = {net: (-RAIL, SUPPLY + RAIL) for net in RANGES}
+    if set(seeded) == set(stepped) == set(RANGES) and max(abs(seeded[net] - stepped[net]) for net in RANGES) <= AGREE:
+        try:
+            measure.check_nodes(stepped, rails)
+            print(f"rcv_ac: {what} measured out of range, where the seeded and stepped solves agree: {problems[1]}",
+                  file=sys.stderr)
+            return stepped, rails
+        except measure.MeasureError:
+            pass
     raise BenchError(f"{what}: no operating point in range, seeded ({problems[0]}) or stepped ({problems[1]})")
 
 
@@ -177,13 +192,13 @@ def balance(session):
     return found
 
 
-def gains(session, devices):
+def gains(session, devices, ranges):
     """Gains at 1 MHz, node voltages and the pair's margin at the point that DQ's source is set to."""
     session.run("op", f"let vdsat = {parameter(devices.margin, 'vdsat')}", what="balanced point")
     nets = [*PROBES.values(), *(net for net in RANGES if net not in PROBES.values())]
     point = session.vectors("balanced", *map(node, nets), "vdsat", "i(vdd)")
     try:
-        measure.check_nodes({net: point[node(net)][0] for net in RANGES}, RANGES)
+        measure.check_nodes({net: point[node(net)][0] for net in RANGES}, ranges)
     except measure.MeasureError as error:
         raise BenchError(f"balanced point out of range: {error}") from None
     session.run(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", what="ac at the balanced point")
@@ -242,9 +257,9 @@ def loop_gain(session):
 
 def view(session, devices, suffix=""):
     """Offset, gains, nodes and margin of one resistor view, from its checked operating point."""
-    point = operating_point(session, f"operating point{suffix}")
+    point, ranges = operating_point(session, f"operating point{suffix}")
     offset = balance(session)
-    figures = gains(session, devices)
+    figures = gains(session, devices, ranges)
     figures["offset_mv"] = 1e3 * offset
     session.run(PLAIN, what="plain solver options")
     return point, figures

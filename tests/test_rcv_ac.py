@@ -183,6 +183,17 @@ def test_sample_run_leaves_out_the_corner_only_figures(tmp_path):
     assert set(figures) == SAMPLE_FIGURES
 
 
+def test_an_open_load_gives_failing_figures_not_a_void_run(tmp_path):
+    corner = spec.corners(["tt"])[0]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "receiver_schematic.spice").read_text().replace("X5 OUTA VSS VSS", "X5 OUTA OPEN VSS"))
+    done, figures = run_bench(settings(tmp_path / "tt", corner, netlist, seed="1"))
+    assert done.returncode == 0, done.stderr
+    assert "seeded and stepped solves agree: OUTA is" in done.stderr
+    assert set(figures) == SAMPLE_FIGURES
+    assert figures["rcv1_gain"] < 1 and abs(figures["offset_mv"]) == pytest.approx(45)
+
+
 def test_bench_without_signoff_settings_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done, figures = run_bench(dict(environment, PYTHONPATH=str(ROOT)))
