@@ -31,8 +31,9 @@ RANGES = {"S1": (0.3, 1.05), "OUTA": (0.12, 0.5), "OUTB": (0.12, 0.5), "VSR": (0
           "VDR": (0.2, 0.4), "VSET": (0.25, 0.35), "PBIAS": (0.15, 1.05)}
 
 # A point out of range is solved again by source stepping alone, skipping the seeded first iteration.
-# Every later analysis of that view solves its own point the same way. Where both solves agree on a
-# point between the rails, the point is the circuit's own (a planted fault's, say) and is measured.
+# A point out of range but between the rails is the circuit's own (a planted fault's, say) where the
+# other solve agrees with it or lands beyond the rails; that is measured. The options of the point
+# taken stay in force for the analyses that solve their own point after it.
 PLAIN = "option noopiter=0 gminsteps=1 srcsteps=1"
 STEPPED = "option noopiter gminsteps=0 srcsteps=1"
 AGREE = 1e-3
@@ -137,31 +138,37 @@ def deck(title, header, netlist, cell):
 
 
 # STEPS
-def operating_point(session, what):
-    """A seeded .op checked for range, and the ranges that later points of the view are held to."""
-    points, problems = [], []
+def solve(session, what, vectors=(), lets=()):
+    """A seeded .op held to RANGES, solved again by source stepping when it is out; its vectors by name."""
+    names = [*(node(net) for net in RANGES), *vectors]
+    tries = []
     for options in (PLAIN, STEPPED):
-        session.run(options, "op", what=what)
-        values = session.vectors("op", *(node(net) for net in RANGES), what=what)
-        found = {net: float(values[node(net)][0]) for net in RANGES if node(net) in values}
+        session.run(options, "op", *lets, what=what)
+        values = session.vectors("op", *dict.fromkeys(names), what=what)
+        found = {net: float(values[node(net)][0]) for net in RANGES}
         try:
             measure.check_nodes(found, RANGES)
-            return found, RANGES
+            return values
         except measure.MeasureError as error:
-            points.append(found)
-            problems.append(str(error))
+            tries.append((options, values, found, str(error)))
 
-    seeded, stepped = points
     rails = {net: (-RAIL, SUPPLY + RAIL) for net in RANGES}
-    if set(seeded) == set(stepped) == set(RANGES) and max(abs(seeded[net] - stepped[net]) for net in RANGES) <= AGREE:
+    seeded, stepped = tries
+    for (options, values, found, problem), (_, _, other, _) in ((seeded, stepped), (stepped, seeded)):
         try:
-            measure.check_nodes(stepped, rails)
-            print(f"rcv_ac: {what} measured out of range, where the seeded and stepped solves agree: {problems[1]}",
-                  file=sys.stderr)
-            return stepped, rails
+            measure.check_nodes(found, rails)
         except measure.MeasureError:
-            pass
-    raise BenchError(f"{what}: no operating point in range, seeded ({problems[0]}) or stepped ({problems[1]})")
+            continue
+        agree = max(abs(found[net] - other[net]) for net in RANGES) <= AGREE
+        try:
+            measure.check_nodes(other, rails)
+        except measure.MeasureError:
+            agree = True
+        if agree:
+            session.run(options, what="solver options of the point taken")
+            print(f"rcv_ac: {what} measured out of range, as no other solve contradicts it: {problem}", file=sys.stderr)
+            return values
+    raise BenchError(f"{what}: no operating point in range, seeded ({seeded[3]}) or stepped ({stepped[3]})")
 
 
 def sweep(session, start, stop, what):
@@ -192,15 +199,11 @@ def balance(session):
     return found
 
 
-def gains(session, devices, ranges):
+def gains(session, devices):
     """Gains at 1 MHz, node voltages and the pair's margin at the point that DQ's source is set to."""
-    session.run("op", f"let vdsat = {parameter(devices.margin, 'vdsat')}", what="balanced point")
-    nets = [*PROBES.values(), *(net for net in RANGES if net not in PROBES.values())]
-    point = session.vectors("balanced", *map(node, nets), "vdsat", "i(vdd)")
-    try:
-        measure.check_nodes({net: point[node(net)][0] for net in RANGES}, ranges)
-    except measure.MeasureError as error:
-        raise BenchError(f"balanced point out of range: {error}") from None
+    probes = [node(net) for net in PROBES.values()]
+    point = solve(session, "balanced point", (*probes, "vdsat", "i(vdd)"),
+                  (f"let vdsat = {parameter(devices.margin, 'vdsat')}",))
     session.run(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", what="ac at the balanced point")
     ac = session.vectors("ac", node("OUTA"), node("OUTB"), node("OUT2"), "v(dq)", "v(vref)")
     difference = ac[node("OUTA")] - ac[node("OUTB")]
@@ -257,9 +260,10 @@ def loop_gain(session):
 
 def view(session, devices, suffix=""):
     """Offset, gains, nodes and margin of one resistor view, from its checked operating point."""
-    point, ranges = operating_point(session, f"operating point{suffix}")
+    seeded = solve(session, f"operating point{suffix}")
+    point = {net: float(seeded[node(net)][0]) for net in RANGES}
     offset = balance(session)
-    figures = gains(session, devices, ranges)
+    figures = gains(session, devices)
     figures["offset_mv"] = 1e3 * offset
     session.run(PLAIN, what="plain solver options")
     return point, figures

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cabix import spec
@@ -147,6 +148,66 @@ def test_a_netlist_without_the_receiver_fails(bench, tmp_path):
         bench.prepare(path, "typical", 27)
 
 
+# OPERATING POINT CHOICE
+GOOD = {"S1": 0.68, "OUTA": 0.31, "OUTB": 0.31, "VSR": 0.68, "VDR": 0.3, "VSET": 0.3, "PBIAS": 0.59}
+
+
+class Scripted:
+    """Stands in for the ngspice session: each solver option set returns its own point."""
+
+    def __init__(self, bench, seeded, stepped):
+        self.points = {bench.PLAIN: seeded, bench.STEPPED: stepped}
+        self.node = bench.node
+        self.options = None
+        self.solves = []
+
+    def run(self, *commands, what=None):
+        for command in commands:
+            if command.startswith("option"):
+                self.options = command
+            elif command == "op":
+                self.solves.append(self.options)
+
+    def vectors(self, name, *names, what=None):
+        point = self.points[self.options]
+        return {self.node(net): np.array([value]) for net, value in point.items()}
+
+
+def test_a_point_in_range_is_taken_at_once(bench):
+    session = Scripted(bench, GOOD, GOOD | {"S1": 0.9})
+    assert bench.solve(session, "op")[bench.node("S1")][0] == 0.68
+    assert session.solves == [bench.PLAIN]
+
+
+def test_a_false_seeded_point_is_solved_again_by_stepping(bench):
+    session = Scripted(bench, GOOD | {"VSR": 2.075, "VDR": 2.245}, GOOD)
+    assert bench.solve(session, "op")[bench.node("VSR")][0] == 0.68
+    assert session.solves == [bench.PLAIN, bench.STEPPED] and session.options == bench.STEPPED
+
+
+def test_an_out_of_range_point_that_both_solves_reach_is_measured(bench, capsys):
+    fault = GOOD | {"OUTA": 0.7356}
+    session = Scripted(bench, fault, fault | {"OUTA": 0.7359})
+    assert bench.solve(session, "op")[bench.node("OUTA")][0] == pytest.approx(0.7356)
+    assert session.options == bench.PLAIN
+    assert "OUTA is 0.7356 V, outside 0.12 to 0.5 V" in capsys.readouterr().err
+
+
+def test_an_out_of_range_point_whose_other_solve_leaves_the_rails_is_measured(bench):
+    session = Scripted(bench, GOOD | {"OUTA": 0.7356}, GOOD | {"OUTA": 0.7356, "VSR": 2.075})
+    assert bench.solve(session, "op")[bench.node("OUTA")][0] == pytest.approx(0.7356)
+    assert session.options == bench.PLAIN
+
+
+@pytest.mark.parametrize("seeded, stepped", [
+    (GOOD | {"OUTA": 0.7356}, GOOD | {"OUTA": 0.7356 + 0.0011}),
+    (GOOD | {"VSR": 2.075}, GOOD | {"VDR": -0.051}),
+])
+def test_points_that_disagree_or_leave_the_rails_fail_the_run(bench, seeded, stepped):
+    with pytest.raises(bench.BenchError, match="no operating point in range, seeded .* or stepped"):
+        bench.solve(Scripted(bench, seeded, stepped), "op")
+
+
 # BENCH RUNS
 def settings(folder, corner, netlist, seed=""):
     folder.mkdir(parents=True, exist_ok=True)
@@ -189,7 +250,7 @@ def test_an_open_load_gives_failing_figures_not_a_void_run(tmp_path):
     netlist.write_text((CASES / "receiver_schematic.spice").read_text().replace("X5 OUTA VSS VSS", "X5 OUTA OPEN VSS"))
     done, figures = run_bench(settings(tmp_path / "tt", corner, netlist, seed="1"))
     assert done.returncode == 0, done.stderr
-    assert "seeded and stepped solves agree: OUTA is" in done.stderr
+    assert "measured out of range, as no other solve contradicts it: OUTA is" in done.stderr
     assert set(figures) == SAMPLE_FIGURES
     assert figures["rcv1_gain"] < 1 and abs(figures["offset_mv"]) == pytest.approx(45)
 
