@@ -10,6 +10,8 @@ CABIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m cabix.cli
 CONFIGS := primitives rx_tile
 
 BLOCKS := rcv1 rcv2 nand_buffer receiver
+# Blocks with matched rows for cabix check; the NAND buffer has none
+CHECKED := rcv1 rcv2 receiver
 SAMPLES ?= 200
 
 .PHONY: all env gallery blocks rx_tile lut test pytest check drc lvs pex mc signoff $(addprefix signoff-,$(CONFIGS)) clean
@@ -63,7 +65,7 @@ pytest: gallery lut rx_tile
 
 check: env rx_tile
 	$(call timed,check,rm -rf build/check && $(CABIX) gallery --checked --out build/check >/dev/null \
-		&& $(CABIX) check build/check/*.gds $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds))
+		&& $(CABIX) check build/check/*.gds $(foreach block,$(CHECKED),build/blocks/$(block)/$(block).gds))
 
 # PARTS OF THE SIGN-OFF
 drc lvs pex: rx_tile

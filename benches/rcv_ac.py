@@ -36,6 +36,8 @@ RANGES = {"S1": (0.3, 1.05), "OUTA": (0.12, 0.5), "OUTB": (0.12, 0.5), "VSR": (0
 # taken stay in force for the analyses that solve their own point after it.
 PLAIN = "option noopiter=0 gminsteps=1 srcsteps=1"
 STEPPED = "option noopiter gminsteps=0 srcsteps=1"
+GMIN = "option noopiter gminsteps=1 srcsteps=0"
+AC_AGREE = 0.1
 AGREE = 1e-3
 RAIL = 0.05
 
@@ -173,43 +175,73 @@ def solve(session, what, vectors=(), lets=()):
 
 def sweep(session, start, stop, what):
     session.run(f"dc vdq {start:.7f} {stop:.7f} {(stop - start) / STEPS:.7f}", what=what)
-    return session.vectors("sweep", "v(dq)", "v(vref)", "v(out)", what=what)
+    return session.vectors("sweep", "v(dq)", "v(vref)", "v(out)", node("OUTA"), node("OUTB"), node("OUT2"),
+                           what=what)
+
+
+def slopes(data):
+    """RCV-1 and RCV-2 gains at DC, by a straight-line fit over a sweep."""
+    difference = data[node("OUTA")] - data[node("OUTB")]
+    first = np.polyfit(data["v(dq)"] - data["v(vref)"], difference, 1)[0]
+    second = np.polyfit(difference, data[node("OUT2")], 1)[0]
+    return abs(float(first)), abs(float(second))
 
 
 def balance(session):
-    """Offset in volts, and DQ's source set to the balanced point, or to VREF where OUT never crosses."""
+    """Offset in volts, DQ's source set to the balanced point (or to VREF where OUT never crosses), and the
+    DC gains of the finest sweep that crossed (None where there is no crossing)."""
     level = SUPPLY / 2
     start, stop = VREF - SPAN, VREF + SPAN
+    dc = None
     for number in range(SWEEPS):
         data = sweep(session, start, stop, f"offset sweep {number + 1}")
         try:
             found = measure.offset(data["v(dq)"], data["v(vref)"], data["v(out)"], SUPPLY)
             centre = measure.crossing(data["v(v-sweep)"], data["v(out)"], level)
+            dc = slopes(data)
         except measure.NoCrossing:
             if number:
                 break
             out = data["v(out)"]
             edge = -1 if abs(out[-1] - level) <= abs(out[0] - level) else 0
             session.run(f"alter vdq dc={VREF:.6f}", what="DQ back to VREF")
-            return float(data["v(dq)"][edge] - data["v(vref)"][edge])
+            return float(data["v(dq)"][edge] - data["v(vref)"][edge]), None
         swept = data["v(v-sweep)"]
         index = min(max(int(np.searchsorted(swept, centre)) - 1, 0), len(swept) - 2)
         start, stop = float(swept[index]), float(swept[index + 1])
     session.run(f"alter vdq dc={centre:.9f}", what="DQ to the balanced point")
-    return found
+    return found, dc
 
 
-def gains(session, devices):
-    """Gains at 1 MHz, node voltages and the pair's margin at the point that DQ's source is set to."""
+def gains(session, devices, dc=None):
+    """Gains at 1 MHz, node voltages and the pair's margin at the point that DQ's source is set to.
+
+    The .ac solves its own operating point, which the xhigh_po model can send to a false one even
+    after a good .op. Where the offset sweeps found the balanced point, both gains must agree with
+    the sweep's DC gains within AC_AGREE, and the .op and .ac are solved again with gmin stepping,
+    then source stepping, until they do.
+    """
     probes = [node(net) for net in PROBES.values()]
-    point = solve(session, "balanced point", (*probes, "vdsat", "i(vdd)"),
-                  (f"let vdsat = {parameter(devices.margin, 'vdsat')}",))
-    session.run(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", what="ac at the balanced point")
-    ac = session.vectors("ac", node("OUTA"), node("OUTB"), node("OUT2"), "v(dq)", "v(vref)")
-    difference = ac[node("OUTA")] - ac[node("OUTB")]
+    tries = []
+    for options in (None, GMIN, STEPPED):
+        point = solve(session, "balanced point", (*probes, "vdsat", "i(vdd)"),
+                      (f"let vdsat = {parameter(devices.margin, 'vdsat')}",))
+        if options:
+            session.run(options, what="solver options for the .ac")
+        session.run(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", what="ac at the balanced point")
+        ac = session.vectors("ac", node("OUTA"), node("OUTB"), node("OUT2"), "v(dq)", "v(vref)")
+        difference = ac[node("OUTA")] - ac[node("OUTB")]
+        first = measure.gain(ac["frequency"], difference, ac["v(dq)"] - ac["v(vref)"], FREQUENCY)
+        second = measure.gain(ac["frequency"], ac[node("OUT2")], difference, FREQUENCY)
+        if dc is None or all(abs(a / b - 1) <= AC_AGREE for a, b in zip((first, second), dc)):
+            break
+        tries.append(f"{first:.4g} and {second:.4g}")
+    else:
+        raise BenchError(f"the .ac gains ({'; '.join(tries)}) never met the DC gains {dc[0]:.4g} and {dc[1]:.4g} "
+                         "of the offset sweep")
     figures = {
-        "rcv1_gain": measure.gain(ac["frequency"], difference, ac["v(dq)"] - ac["v(vref)"], FREQUENCY),
-        "rcv2_gain": measure.gain(ac["frequency"], ac[node("OUT2")], difference, FREQUENCY),
+        "rcv1_gain": first,
+        "rcv2_gain": second,
         "margin_mv": 1e3 * measure.pair_margin(point[node("S1")][0], point[node("OUTA")][0], point["vdsat"][0]),
     }
     figures |= {name: float(point[node(net)][0]) for name, net in PROBES.items()}
@@ -235,7 +267,13 @@ def enable_low(session, devices):
 
 def start_up(session, point):
     """Largest difference of VS1 and VOC1 from their .op values after a ramp of the supply and bias from zero."""
-    session.run(f"alter vdq dc={VREF:g}", f"tran {SETTLE / 200:g} {SETTLE:g}", what="start-up transient")
+    session.run(f"alter vdq dc={VREF:g}", what="DQ to VREF")
+    try:
+        session.run(f"tran {SETTLE / 200:g} {SETTLE:g}", what="start-up transient")
+    except SimulationError:
+        # At ss_hot the ramp's end left the loop split's branch with no time step; 1 TOhm from every
+        # node to ground (it stays on for the analyses after) lets the transient through
+        session.run("option rshunt=1e12", f"tran {SETTLE / 200:g} {SETTLE:g}", what="start-up transient, rshunt")
     wave = session.vectors("start", node("S1"), node("OUTA"))
     return 1e3 * max(abs(float(wave[node(net)][-1]) - point[net]) for net in ("S1", "OUTA"))
 
@@ -262,8 +300,8 @@ def view(session, devices, suffix=""):
     """Offset, gains, nodes and margin of one resistor view, from its checked operating point."""
     seeded = solve(session, f"operating point{suffix}")
     point = {net: float(seeded[node(net)][0]) for net in RANGES}
-    offset = balance(session)
-    figures = gains(session, devices)
+    offset, dc = balance(session)
+    figures = gains(session, devices, dc)
     figures["offset_mv"] = 1e3 * offset
     session.run(PLAIN, what="plain solver options")
     return point, figures

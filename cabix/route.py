@@ -25,6 +25,7 @@ class Terminal:
     y: int
     vias: list = field(default_factory=list)
     column: int = None
+    blocked: list = field(default_factory=list)
 
 
 class Channel:
@@ -74,7 +75,12 @@ class Channel:
             sub = part.cell
             box = sub.bbox()
             metal = sub.shapes_of("met2").merged()
-            vias = sub.shapes_of("via")
+            vias = sub.shapes_of("via") + sub.shapes_of("via2")
+            dx = part.x - box.left
+            # met3 that a part draws itself, as (x1, x2, y1, y2) relative to its lower or upper edge
+            edge = box.top if part.row == "below" else box.bottom
+            blocked = [(b.left + dx, b.right + dx, b.bottom - edge, b.top - edge)
+                       for b in (p.bbox() for p in sub.shapes_of("met3").merged().each())]
             for port in sub.ports:
                 net = part.nets.get(port.name, f"{part.prefix}{port.name}")
                 for layer, (x1, y1, x2, y2) in port.shapes:
@@ -88,9 +94,8 @@ class Channel:
                     track = track[0]
                     over = [v.bbox().center().x for v in vias.each()
                             if track.bottom <= v.bbox().center().y <= track.top]
-                    dx = part.x - box.left
                     terminals.append(Terminal(net, index, track.left + dx, track.right + dx, centre.y,
-                                              [v + dx for v in over]))
+                                              [v + dx for v in over], blocked=blocked))
         return terminals
 
     # LINES AND COLUMNS
@@ -126,21 +131,30 @@ class Channel:
             placed[net] = level
         return placed, levels
 
-    def _columns(self, terminals, reach):
-        """An x on each terminal's track where its column meets no other column that it runs beside."""
+    def _columns(self, terminals, reach, edges):
+        """An x on each terminal's track where its column meets no other column, nor met3 of its part."""
         taken = []
         margin = self.land + 50
         clearance = self.column_width + nm(rule("met3_space"))
+        space = nm(rule("met3_space"))
         for terminal in sorted(terminals, key=lambda t: (t.x2 - t.x1, t.x1)):
             if terminal.net not in reach:
                 continue
-            low, high = reach[terminal.net](terminal)
+            low, high, track_y = reach[terminal.net](terminal)
+            edge = edges[terminal.part]
+            half = self.column_width // 2
+            near = [(x1, x2, y1 + edge, y2 + edge) for x1, x2, y1, y2 in terminal.blocked
+                    if y1 + edge < high + space and y2 + edge > low - space]
             x = terminal.x1 + margin
             while x <= terminal.x2 - margin:
                 clear = all(abs(x - c) >= self.column_pitch or high + clearance <= a or low - clearance >= b
                             for c, a, b in taken)
                 away = all(abs(x - v) >= self.land + 300 for v in terminal.vias)
-                if clear and away:
+                # met3 of the part that meets the column at its own via is the same net and may merge
+                apart = all(x + half + space <= x1 or x - half - space >= x2
+                            or (x1 < x + half and x2 > x - half and y1 < track_y + half and y2 > track_y - half)
+                            for x1, x2, y1, y2 in near)
+                if clear and away and apart:
                     break
                 x += 50
             else:
@@ -171,9 +185,11 @@ class Channel:
         def reach(terminal):
             track_y = terminal.y + offsets[terminal.part]
             line_y = level_y[placed[terminal.net]]
-            return min(track_y, line_y) - self.column_width // 2, max(track_y, line_y) + self.column_width // 2
+            return (min(track_y, line_y) - self.column_width // 2, max(track_y, line_y) + self.column_width // 2,
+                    track_y)
 
-        self._columns(terminals, {net: reach for net in placed})
+        edges = [0 if part.row == "below" else height for part in self.parts]
+        self._columns(terminals, {net: reach for net in placed}, edges)
 
         # PARTS
         for part, dy in zip(self.parts, offsets):

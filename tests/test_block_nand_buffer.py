@@ -77,11 +77,11 @@ def test_cabix_check_finds_no_marked_row(cell, tmp_path):
 # SIZES FILE
 @pytest.mark.parametrize("old, new, message", [
     ("[nand_buffer.inverter_pmos]", "[nand_buffer.inverter]", r"has no \[nand_buffer\.inverter_pmos\]"),
-    ('[nand_buffer.nmos]\ndev = "nfet_01v8"\n', "[nand_buffer.nmos]\n", r"\[nand_buffer\.nmos\] has no dev"),
+    ('[nand_buffer.nmos]\ndev = "nfet_01v8_lvt"\n', "[nand_buffer.nmos]\n", r"\[nand_buffer\.nmos\] has no dev"),
     ("w = 2.0", 'w = "2u"', r"\[nand_buffer\.inverter_pmos\] w = '2u' is not a length"),
     ("w = 2.0", "w = 0", r"\[nand_buffer\.inverter_pmos\] w = 0 is not a length"),
-    ('dev = "pfet_01v8"', "dev = false", r"\[nand_buffer\.pmos\] dev = False is not a device name"),
-    ("l = 0.15", "l = 0.15\nl = 0.18", "is not a sizes file"),
+    ('dev = "pfet_01v8_lvt"', "dev = false", r"\[nand_buffer\.pmos\] dev = False is not a device name"),
+    ("l = 0.35", "l = 0.35\nl = 0.5", "is not a sizes file"),
 ])
 def test_missing_or_garbled_sizes_fail_naming_the_entry(tmp_path, old, new, message):
     with pytest.raises(ValueError, match=message):
@@ -94,13 +94,13 @@ def test_missing_sizes_file_fails(tmp_path):
 
 
 def test_device_name_the_kit_lacks_fails_naming_it(tmp_path):
-    path = sizes_file(tmp_path, 'dev = "nfet_01v8"', 'dev = "nokit"')
+    path = sizes_file(tmp_path, 'dev = "nfet_01v8_lvt"', 'dev = "nokit"')
     with pytest.raises(ValueError, match="'nokit' is not in the sky130 device table"):
         layout.build(layout.read_sizes(path))
 
 
 def test_script_exits_with_the_message(tmp_path, capsys):
-    path = sizes_file(tmp_path, "l = 0.15", 'l = "short"')
+    path = sizes_file(tmp_path, "l = 0.35", 'l = "short"')
     assert layout.main(["--sizes", str(path), "--out", str(tmp_path / "out")]) == 1
     assert "[nand_buffer.pmos] l = 'short' is not a length in um" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()

@@ -79,9 +79,18 @@ def test_transistors_are_the_plans(block):
 def test_loads_and_strings_are_the_plans(block):
     resistors = [d for d in block.devices if hasattr(d, "r0")]
     assert {(r.model, r.l, r.body) for r in resistors} == {(RESISTOR, LOAD_LENGTH, "VSS")}
+    strings = [r for r in resistors if not r.name.startswith("R_ZERO")]
     for start, (segments, named) in STRINGS.items():
-        assert walk(resistors, start) == (segments, named), start
-    assert len(resistors) == sum(segments for segments, _ in STRINGS.values())
+        assert walk(strings, start) == (segments, named), start
+    assert len(strings) == sum(segments for segments, _ in STRINGS.values())
+
+
+def test_miller_network_runs_from_pbias_through_the_zero_to_vdr(block):
+    zero = [(d.r0, d.r1) for d in block.devices if hasattr(d, "r0") and d.name.startswith("R_ZERO")]
+    capacitors = {(d.top, d.bottom, d.w, d.l) for d in block.devices if hasattr(d, "top")}
+    assert zero == [("ZC", "VDR")]
+    assert capacitors == {("PBIAS", "ZC", 11.0, 11.0)}
+    assert sum(1 for d in block.devices if hasattr(d, "top")) == 4
 
 
 def test_loads_stand_symmetric_about_the_replica_string(block):

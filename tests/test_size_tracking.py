@@ -223,7 +223,7 @@ def test_committed_rcv1_sizes_are_what_the_command_writes(capsys, tmp_path):
     assert code == 0
     written, kept = tomllib.loads(out.read_text()), tomllib.loads(committed)
     assert device_sections(written, "rcv1") == device_sections(kept, "rcv1")
-    assert set(device_sections(kept, "rcv1")) == {"pair", "load", "tail", "switch", "replica", "ota"}
+    assert set(device_sections(kept, "rcv1")) == {"pair", "load", "tail", "switch", "replica", "ota", "compensation"}
     for name in CORNERS:
         for view in ("kit", "tempco"):
             key = f"voc_{view}"

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cabix.cell import Cell  # noqa: E402
 from cabix.primitive import DiffPair, GuardRing, Mirror, ResArray  # noqa: E402
+from cabix.primitive.mimarray import MimArray, MimTracks  # noqa: E402
 from cabix.primitive.transistors import Transistors  # noqa: E402
 from cabix.route import Channel  # noqa: E402
 
@@ -31,6 +32,7 @@ SCHEMA = {
     "rcv1.ota": {"pair_dev": TEXT, "pair_w": LENGTH, "pair_l": LENGTH, "pair_fingers": COUNT,
                  "load_dev": TEXT, "load_w": LENGTH, "load_l": LENGTH, "load_fingers": COUNT,
                  "tail_dev": TEXT, "tail_w": LENGTH, "tail_l": LENGTH, "tail_fingers": COUNT},
+    "rcv1.compensation": {"mim_units": COUNT, "mim_side": LENGTH, "zero_segments": COUNT},
 }
 
 
@@ -116,7 +118,7 @@ def resistor_names(prefix, segments):
 def parts(sizes):
     """Each row as (cell, channel row, nets, prefix), from the sizes alone."""
     pair, load, tail, switch = (sizes[f"rcv1.{name}"] for name in ("pair", "load", "tail", "switch"))
-    replica, ota = sizes["rcv1.replica"], sizes["rcv1.ota"]
+    replica, ota, compensation = sizes["rcv1.replica"], sizes["rcv1.ota"], sizes["rcv1.compensation"]
     rows = []
 
     # INPUT PAIR
@@ -148,10 +150,11 @@ def parts(sizes):
     track_string = ["VSR"] + [None] * (replica["track_segments"] - 1) + ["VSS"]
     above_tap = replica["set_segments"] - replica["set_tap"]
     set_string = ["VDDRX"] + [None] * (above_tap - 1) + ["VSET"] + [None] * (replica["set_tap"] - 1) + ["VSS"]
-    chains = [track_string, load_a, replica_string, load_b, set_string]
-    names = (resistor_names("TRACK", replica["track_segments"]) + resistor_names("LA", segments)
-             + resistor_names("REP", replica["segments"]) + resistor_names("LB", segments)
-             + resistor_names("SET", replica["set_segments"]))
+    zero_string = ["ZC"] + [None] * (compensation["zero_segments"] - 1) + ["VDR"]
+    chains = [zero_string, track_string, load_a, replica_string, load_b, set_string]
+    names = (resistor_names("ZERO", compensation["zero_segments"]) + resistor_names("TRACK", replica["track_segments"])
+             + resistor_names("LA", segments) + resistor_names("REP", replica["segments"])
+             + resistor_names("LB", segments) + resistor_names("SET", replica["set_segments"]))
     with section("rcv1.load"):
         row = ResArray(load["dev"], load["w"], load["length"], len(names), dummies=True, taps=False,
                        chains=chains)
@@ -187,6 +190,14 @@ def parts(sizes):
         row = Transistors(ota["tail_dev"], ota["tail_w"], ota["tail_l"], "A" * ota["tail_fingers"], source="VSS",
                           drains={"A": "OTAT"}, gates={"A": "NB"}, body="VSS")
         rows.append((row, "above", None, "MOT_"))
+
+    # MILLER NETWORK
+    # The bias loop's OTA drives a gate load of about 1 pF; the MIM from PBIAS through the zero's
+    # segment to VDR splits its poles. Its tracks lie along its lower edge, so it sits above the channel.
+    with section("rcv1.compensation"):
+        side = compensation["mim_side"]
+        row = MimTracks(MimArray("cap_mim_m3_1", compensation["mim_units"], unit=(side, side)), name="miller")
+    rows.append((row, "above", {"TOP": "PBIAS", "BOT": "ZC"}, "CM_"))
     return rows
 
 

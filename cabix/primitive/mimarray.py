@@ -129,3 +129,61 @@ def _tie_down(cell, plate, corner, w, l, strap, side):
         tab = (middle_x - half, cuts[1] - over, middle_x + half, y1) if side == "down" else \
             (middle_x - half, y2, middle_x + half, cuts[3] + over)
     cell.box("met4", *tab)
+
+
+def MimTracks(array, name=None):
+    """A MimArray with TOP and BOT led down to two met2 tracks below its sheet, for the channel router.
+
+    The router's columns rise from the tracks, so the cell must face the channel
+    with its lower edge; a column from below would cross the met3 sheet.
+    """
+    cell = Cell(name or f"{array.name}_tracks")
+    cell.add_port("TOP")
+    cell.add_port("BOT")
+    cell.place(array)
+    cell.devices = list(array.devices)
+    box = array.bbox()
+    height, _ = _track()
+    via2 = nm(rule("via2_size"))
+    enclose3 = nm(rule("met3_enclose_via2"))
+
+    # TOP PLATE
+    # A met4 strap runs down from the pin of the first plate to a met3 island under the sheet
+    (x1, y1, x2, _), = [shape for metal, shape in array.port("TOP").shapes if metal == "met4"]
+    bot_y = box.bottom - 500
+    top_y = bot_y - height // 2 - enclose3 - nm(rule("met3_space")) - 600
+    island = nm(rule("via3_size")) + 2 * nm(rule("met3_enclose_via3_one"))
+    cell.box("met4", x1, top_y - island // 2, x2, y1 + (x2 - x1))
+    half3 = nm(rule("via3_size")) // 2
+    centre = x1 + island // 2
+    cell.box("via3", centre - half3, top_y - half3, centre + half3, top_y + half3)
+    right = x1 + 3 * island
+    cell.box("met3", x1, top_y - island // 2, right, top_y + island // 2)
+    cell.box("via2", right - enclose3 - via2, top_y - via2 // 2, right - enclose3, top_y + via2 // 2)
+    top_end = right + 1500
+    cell.box("met2", box.left, top_y - height // 2, top_end, top_y + height // 2)
+
+    # BOTTOM PLATE
+    # The sheet grows down past its edge and a row of via2 joins it to the BOT track. The track
+    # starts right of the TOP island, so a column that falls from it passes clear of the island.
+    bot_start = top_end + 1000
+    cell.box("met3", bot_start, bot_y - height // 2 - enclose3, box.right, box.bottom)
+    _via2_row(cell, bot_start + 400, box.right - 400, bot_y)
+    cell.box("met2", bot_start, bot_y - height // 2, box.right, bot_y + height // 2)
+
+    cell.pin("BOT", "met2", bot_start, bot_y - height // 2, bot_start + 400, bot_y + height // 2)
+    cell.pin("TOP", "met2", box.left, top_y - height // 2, box.left + 400, top_y + height // 2)
+    return cell
+
+
+def _track():
+    from cabix.primitive.row import track_pitch
+    return track_pitch()
+
+
+def _via2_row(cell, x1, x2, y):
+    size, space = nm(rule("via2_size")), nm(rule("via2_space"))
+    x = x1
+    while x + size <= x2:
+        cell.box("via2", x, y - size // 2, x + size, y + size // 2)
+        x += 4 * (size + space)

@@ -53,6 +53,9 @@ def add_arguments(parser):
     tracking.add_argument("--ota-pair", help="W:L:FINGERS of the OTA's native pair, not sized (default 4:0.57:2)")
     tracking.add_argument("--ota-load", help="W:L:FINGERS of the OTA's PMOS mirror, not sized (default 2:1:2)")
     tracking.add_argument("--ota-tail", help="W:L:FINGERS of the OTA's NMOS tail on NB, not sized (default 2:1:2)")
+    tracking.add_argument("--miller", help="UNITS:SIDE:SEGMENTS of the bias loop's Miller network, a MIM of UNITS "
+                                           "square units of SIDE um from PBIAS in series with SEGMENTS load segments "
+                                           "to VDR, not sized (default 4:11:1)")
     load = parser.add_mutually_exclusive_group()
     load.add_argument("--cload", help="load of each output in F (default: the planning RCV-2 pair's CGG per corner)")
     load.add_argument("--rcv2", help="RCV-2 sizes file whose pair loads each output")
@@ -83,6 +86,7 @@ class Network:
     ota_pair: Part
     ota_load: Part
     ota_tail: Part
+    miller: tuple = (4, 11.0, 1)
 
     def vset(self, vdd):
         return vdd * self.set_tap / self.set_segments
@@ -120,6 +124,7 @@ class Request:
 TRACKING = {
     "ratio": "17:4", "tail_size": "4:1", "replica": "8", "track": "6", "vset_tap": "4:16", "replica_fingers": "6",
     "switch": "4:0.35:4", "ota_pair": "4:0.57:2", "ota_load": "2:1:2", "ota_tail": "2:1:2",
+    "miller": "4:11:1",
 }
 OTA_PAIR, OTA_LOAD, OTA_TAIL = "nfet_03v3_nvt", "pfet_01v8_lvt", "nfet_01v8"
 
@@ -172,7 +177,17 @@ def network_of(args, w, l):
         ota_pair=part(value["ota_pair"], "--ota-pair", OTA_PAIR),
         ota_load=part(value["ota_load"], "--ota-load", OTA_LOAD),
         ota_tail=part(value["ota_tail"], "--ota-tail", OTA_TAIL),
+        miller=miller(value["miller"]),
     )
+
+
+def miller(value):
+    units, side, segments = fields(value, "--miller", 3)
+    units, segments = common.count(units, "--miller"), common.count(segments, "--miller")
+    side = common.positive(side, "--miller")
+    if side < sky130.rule("capm_width"):
+        raise ValueError(f"--miller {value}: a MIM unit of {side:g} um is under the least top plate")
+    return units, side, segments
 
 
 def request(args):
@@ -758,7 +773,8 @@ def request_lines(req, corners, load, source):
             f"    VOC = {network.scale:g} x RL x (VSET / Rrep + VSR / Rtrack) = {network.intercept(req.vdd):.4f} V + "
             f"{network.slope:.4f} x VSR, with VSR from the replica pair device's own current",
             f"    not sized from the tables, written as given: switches {network.switch}, OTA pair {network.ota_pair}, "
-            f"OTA load {network.ota_load}, OTA tail {network.ota_tail} on NB",
+            f"OTA load {network.ota_load}, OTA tail {network.ota_tail} on NB, Miller network of "
+            f"{network.miller[0]} MIM units of {network.miller[1]:g} um and {network.miller[2]} load segment",
         ]
     lines.append(f"  corners {', '.join(corner.name for corner in corners)}, resistor views {', '.join(VIEWS)}")
     return lines
@@ -803,6 +819,8 @@ def tracking_data(req):
                     "track_segments": network.track_segments, "set_segments": network.set_segments,
                     "set_tap": network.set_tap, "vset": network.vset(req.vdd)},
         "ota": ota,
+        "compensation": {"mim_units": network.miller[0], "mim_side": network.miller[1],
+                         "zero_segments": network.miller[2]},
     }
 
 
@@ -908,6 +926,9 @@ def tracking_deck(req, corner, header, load, fingers, row):
         *string("rep", "vdr", "0", network.replica_segments, model, load.length),
         *string("track", "vsr", "0", network.track_segments, model, load.length),
         *string("set", "vdd", "0", network.set_segments, model, load.length, {network.set_tap: "vset"}),
+        f"Xmiller pbias zc sky130_fd_pr__cap_mim_m3_1 W={network.miller[1]:g} L={network.miller[1]:g} "
+        f"MF={network.miller[0]}",
+        *string("zero", "zc", "vdr", network.miller[2], model, load.length),
     ]
     tail_line = next(index for index, line in enumerate(lines) if line.startswith("Itail "))
     lines[tail_line:tail_line + 1] = bias

@@ -1,4 +1,4 @@
-* Receiver of the issue 8 plan at schematic level, flat with devices named X0, X1, ... as signoff extracts it; written from the plan's device list, m= and mult= for fingers (mult scales the kit's mismatch), junctions of 0.29 um x W
+* Receiver of blocks/*/sizes.toml at schematic level (the issue 8 plan with the bias loop's Miller network and the NAND buffer in LVT), flat with devices named X0, X1, ... as signoff extracts it; written from the plan's device list, m= and mult= for fingers (mult scales the kit's mismatch), junctions of 0.29 um x W
 .subckt receiver VDDRX VSS DQ VREF EN IBIAS OUT
 X0 IBIAS IBIAS VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1 mult=2 m=2
 X1 NB IBIAS VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1 mult=2 m=2
@@ -56,12 +56,14 @@ X52 S2 EN TD2 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=
 X53 VDDRX ENB TD2 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 mult=1 m=1
 X54 OUT3 OUT2 VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1 mult=8 m=8
 X55 OUT3 NB VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1 mult=2 m=2
-X56 Y OUT3 VDDRX VDDRX sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X57 Y EN VDDRX VDDRX sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X58 Y OUT3 NX VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X59 NX EN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X60 OUT Y VDDRX VDDRX sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 mult=1 m=1
-X61 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X62 ENB EN VDDRX VDDRX sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
-X63 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15 mult=1 m=1
+X56 Y OUT3 VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35 mult=1 m=1
+X57 Y EN VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35 mult=1 m=1
+X58 Y OUT3 NX VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
+X59 NX EN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
+X60 OUT Y VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.35 mult=1 m=1
+X61 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
+X62 ENB EN VDDRX VDDRX sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35 mult=1 m=1
+X63 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
+X64 PBIAS ZC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=4
+X65 ZC VDR VSS sky130_fd_pr__res_xhigh_po_1p41 l=8.225 mult=1 m=1
 .ends receiver
