@@ -37,6 +37,10 @@ RANGES = {"S1": (0.3, 1.05), "OUTA": (0.12, 0.5), "OUTB": (0.12, 0.5), "VSR": (0
 PLAIN = "option noopiter=0 gminsteps=1 srcsteps=1"
 STEPPED = "option noopiter gminsteps=0 srcsteps=1"
 GMIN = "option noopiter gminsteps=1 srcsteps=0"
+
+# RCV-1's -3 dB point from the same .ac, with RCV-2 as its load (design review, finding 3)
+BAND_POINTS = 10
+BAND_STOP = 1e10
 AC_AGREE = 0.1
 AGREE = 1e-3
 RAIL = 0.05
@@ -228,7 +232,7 @@ def gains(session, devices, dc=None):
                       (f"let vdsat = {parameter(devices.margin, 'vdsat')}",))
         if options:
             session.run(options, what="solver options for the .ac")
-        session.run(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", what="ac at the balanced point")
+        session.run(f"ac dec {BAND_POINTS} {FREQUENCY:g} {BAND_STOP:g}", what="ac at the balanced point")
         ac = session.vectors("ac", node("OUTA"), node("OUTB"), node("OUT2"), "v(dq)", "v(vref)")
         difference = ac[node("OUTA")] - ac[node("OUTB")]
         first = measure.gain(ac["frequency"], difference, ac["v(dq)"] - ac["v(vref)"], FREQUENCY)
@@ -239,9 +243,14 @@ def gains(session, devices, dc=None):
     else:
         raise BenchError(f"the .ac gains ({'; '.join(tries)}) never met the DC gains {dc[0]:.4g} and {dc[1]:.4g} "
                          "of the offset sweep")
+    try:
+        band = measure.bandwidth(ac["frequency"], difference, ac["v(dq)"] - ac["v(vref)"])
+    except measure.NoCrossing:
+        band = BAND_STOP
     figures = {
         "rcv1_gain": first,
         "rcv2_gain": second,
+        "rcv1_bw_mhz": band / 1e6,
         "margin_mv": 1e3 * measure.pair_margin(point[node("S1")][0], point[node("OUTA")][0], point["vdsat"][0]),
     }
     figures |= {name: float(point[node(net)][0]) for name, net in PROBES.items()}
@@ -348,7 +357,7 @@ def run(settings):
     return figures
 
 
-ORDER = ("rcv1_gain", "rcv2_gain", "offset_mv", "margin_mv", *PROBES, "supply_ua",
+ORDER = ("rcv1_gain", "rcv2_gain", "rcv1_bw_mhz", "offset_mv", "margin_mv", *PROBES, "supply_ua",
          "en_low_out_v", "en_low_rcv1_ua", "en_low_rcv2_ua", "en_low_supply_ua",
          "rcv1_gain_tc", "rcv2_gain_tc", "offset_mv_tc", "margin_mv_tc", "start_err_mv", "bias_pm_deg")
 

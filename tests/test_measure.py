@@ -256,3 +256,36 @@ def test_a_truncated_complex_plot_fails(tmp_path):
     (tmp_path / "ac.raw").write_bytes((tmp_path / "ac.raw").read_bytes()[:-8])
     with pytest.raises(raw.RawError, match="ends early"):
         raw.read(tmp_path / "ac.raw")
+
+
+# BANDWIDTH
+def single_pole(corner, gain=4.0, points=41):
+    frequency = np.logspace(5, 10, points)
+    return frequency, gain / (1 + 1j * frequency / corner), np.ones(points)
+
+
+@pytest.mark.parametrize("corner", [47e6, 350e6])
+def test_bandwidth_of_a_single_pole_is_its_corner(corner):
+    assert measure.bandwidth(*single_pole(corner)) == pytest.approx(corner, rel=0.02)
+
+
+def test_bandwidth_past_the_sweep_is_no_crossing():
+    with pytest.raises(measure.NoCrossing, match="never falls 3 dB"):
+        measure.bandwidth(*single_pole(20e9))
+
+
+def test_bandwidth_takes_the_first_fall_of_two():
+    frequency = np.logspace(6, 10, 81)
+    response = 1 / (1 + 1j * frequency / 100e6) + 1 / (1 + 1j * frequency / 5e9)
+    assert measure.bandwidth(frequency, response, np.ones(81)) < 1e9
+
+
+@pytest.mark.parametrize("frequency, numerator", [
+    ([1e6], [1.0]),
+    ([1e6, 1e7], [1.0]),
+    ([1e7, 1e6], [1.0, 0.5]),
+    ([1e6, "many"], [1.0, 0.5]),
+])
+def test_bandwidth_of_garbled_data_fails(frequency, numerator):
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(frequency, numerator, np.ones(len(numerator)))

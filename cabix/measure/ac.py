@@ -79,3 +79,25 @@ def phase_margin(frequency, loop):
     share = decibels[index] / (decibels[index] - decibels[index + 1])
     unity = low + share * (high - low)
     return float(180.0 + np.interp(unity, [low, high], phase[index:index + 2]))
+
+
+def bandwidth(frequency, numerator, denominator):
+    """Frequency in Hz where |numerator / denominator| first falls 3 dB below its value at the first point,
+    interpolated in log frequency; a sweep that never falls that far is NoCrossing."""
+    frequency = _frequency(frequency)
+    numerator = vector("the numerator", numerator, complex)
+    denominator = vector("the denominator", denominator, complex)
+    same_length(frequency=frequency, numerator=numerator, denominator=denominator)
+    if frequency.size < 2:
+        raise MeasureError("a bandwidth needs a sweep of two points or more")
+    if np.any(denominator == 0):
+        raise MeasureError("the denominator is zero at a frequency of the data")
+    decibels = 20 * np.log10(np.abs(numerator / denominator))
+    drop = decibels - decibels[0] + 10 * np.log10(2)
+    falls = (drop[:-1] > 0) & (drop[1:] <= 0)
+    if not falls.any():
+        raise NoCrossing(f"the gain never falls 3 dB up to {frequency[-1]:g} Hz")
+    index = int(np.argmax(falls))
+    share = drop[index] / (drop[index] - drop[index + 1])
+    low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+    return float(np.exp(low + share * (high - low)))
