@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = ROOT / "benches" / "rcv_ac.py"
 
-SAMPLE_FIGURES = {"rcv1_gain", "rcv2_gain", "offset_mv", "margin_mv", "vs1_v", "voc1_v", "vsr_v", "vdr_v", "vset_v",
+SAMPLE_FIGURES = {"rcv1_gain", "rcv2_gain", "rcv1_bw_mhz", "offset_mv", "margin_mv", "vs1_v", "voc1_v", "vsr_v", "vdr_v", "vset_v",
                   "pbias_v", "s2_v", "x2_v", "out2_v", "out3_v", "supply_ua", "en_low_out_v", "en_low_rcv1_ua",
                   "en_low_rcv2_ua", "en_low_supply_ua"}
 CORNER_FIGURES = SAMPLE_FIGURES | {"rcv1_gain_tc", "rcv2_gain_tc", "offset_mv_tc", "margin_mv_tc", "start_err_mv",
@@ -227,14 +227,40 @@ def run_bench(environment):
     return done, {name: float(value) for name, value in figures.items()}
 
 
-def test_corner_run_prints_every_figure(tmp_path):
-    corner = spec.corners(["ff_hot"])[0]
-    done, figures = run_bench(settings(tmp_path / "ff_hot", corner, CASES / "receiver_schematic.spice"))
+@pytest.fixture(scope="module")
+def hot_runs(tmp_path_factory):
+    """Corner runs of the schematic-level receiver at the two hot corners of the review's findings."""
+    runs = {}
+    for name in ("ss_hot", "ff_hot"):
+        corner = spec.corners([name])[0]
+        runs[name] = run_bench(settings(tmp_path_factory.mktemp(name), corner, CASES / "receiver_schematic.spice"))
+    return runs
+
+
+def test_corner_run_prints_every_figure(hot_runs):
+    done, figures = hot_runs["ff_hot"]
     assert done.returncode == 0, done.stderr
     assert set(figures) == CORNER_FIGURES
     assert all(math.isfinite(value) for value in figures.values())
     assert len(done.stdout.splitlines()) == len(CORNER_FIGURES)
     assert figures["vset_v"] == pytest.approx(0.3, abs=0.01)
+
+
+# Design review, findings 2, 12 and 17: the pair keeps the headroom rule and the gain at ff_hot in both views
+def test_rcv1_at_ff_hot_keeps_its_margin_and_gain_in_both_views(hot_runs):
+    done, figures = hot_runs["ff_hot"]
+    assert done.returncode == 0, done.stderr
+    assert figures["margin_mv"] >= 90 and figures["margin_mv_tc"] >= 90
+    assert figures["rcv1_gain"] >= 2.5 and figures["rcv1_gain_tc"] >= 2.5
+
+
+# Design review, finding 3: RCV-1 with RCV-2 as its load, from the bench's .ac
+@pytest.mark.xfail(strict=True, reason="cabix:miss:rcv1_bandwidth_with_rcv2")
+@pytest.mark.parametrize("name", ["ss_hot", "ff_hot"])
+def test_rcv1_bandwidth_with_rcv2_is_350_mhz_at_the_hot_corners(hot_runs, name):
+    done, figures = hot_runs[name]
+    assert done.returncode == 0, done.stderr
+    assert figures["rcv1_bw_mhz"] >= 350
 
 
 def test_sample_run_leaves_out_the_corner_only_figures(tmp_path):
