@@ -31,12 +31,14 @@ Findings of the design review
        level of RCV-2.
      - Part built. ``cabix size rcv2 --topology lvt`` and ``--topology
        complementary`` exit non-zero and name the corner and the missing
-       millivolts (``test_old_topologies_have_no_point``), and the native
-       run prints why both have no point
-       (``test_native_run_says_why_the_others_have_no_point``). The
-       ``rcv_ac`` node voltages at all seven corners and ``rcv_eye`` at
-       ss_cold and ff_hot are not built yet. Pending as
-       ``cabix:review:1`` and ``rx_tile:spec:eye_opening``.
+       millivolts (``test_old_topologies_have_no_point``), and the native run
+       prints why both have no point
+       (``test_native_run_says_why_the_others_have_no_point``). ``rcv_ac``
+       prints the node voltages at the balanced point, ``vs1_v`` to ``out3_v``,
+       at all seven corners in ``signoff run signoff/rx_tile.toml`` on commit 0ec405a.
+       They appear in signoff's ``spec/values.csv`` and in
+       ``doc/receiver.rst``. ``rcv_eye`` at ss_cold and ff_hot is not built
+       yet. Pending as ``cabix:review:1`` and ``rx_tile:spec:eye_opening``.
    * - 2. RCV-1 in triode at ff_hot
      - major
      - At ff_hot the source of the RCV-1 pair falls to about 0.33 V while the
@@ -46,13 +48,18 @@ Findings of the design review
      - A half-circuit replica servoes the RCV-1 tail so that the output common
        mode tracks the source voltage less VDSsat plus 50 mV, capped at
        0.40 V. The sizer picks device, L and well tie from the corner LUTs.
-     - Part built. The RCV-1 sizer on the ff_hot and ss_cold tables
-       prints VS1 minus VOC1 and the pair's margin for a point that holds
+     - Built. The RCV-1 sizer on the ff_hot and ss_cold tables prints VS1 minus
+       VOC1 and the pair's margin for a point that holds
        (``test_finding_2_point_that_holds_prints_vs1_minus_voc1_and_margin``)
        and names ff_hot for a VOC that leaves it in triode
        (``test_finding_2_voc_that_leaves_ff_hot_in_triode_names_ff_hot``).
-       ``rcv_ac`` at ff_hot is not built yet. Pending as
-       ``cabix:review:2`` and ``rx_tile:spec:rcv1_gain``.
+       ``rcv_ac`` on the schematic-level receiver at ff_hot keeps the pair's
+       margin at 90 mV or more and ``rcv1_gain`` at 2.5 or more in both views
+       (``test_rcv1_at_ff_hot_keeps_its_margin_and_gain_in_both_views`` in
+       ``tests/test_rcv_ac.py``). After extraction the rows ``pair_margin`` and
+       ``rcv1_gain`` pass at all seven corners in ``signoff run
+       signoff/rx_tile.toml`` on commit 0ec405a, and the pair keeps 104.6 mV of
+       VS1 - VOC1 - VDSsat at ff_hot.
    * - 3. RCV-2 bandwidth and its load on RCV-1
      - major
      - Driving 50 fF at gain 5 and 350 MHz from 40 uA needs 27.5 S/A, above
@@ -62,14 +69,22 @@ Findings of the design review
      - RCV-2 is sized for its real load of about 20 fF (NAND2 input and
        wire). The RCV-1 bandwidth check counts the input capacitance of RCV-2
        from the LUT.
-     - Part built. 50 fF under a 40 uA cap reports no design point at the
-       three 125 C corners and names the gm/ID ceiling
-       (``test_50_ff_under_40_ua_has_no_point_at_125_c``). ``cabix size
-       rcv1 --check`` with the sized RCV-2 as load gives 174 MHz at ss_hot
-       and 331 MHz at ff_hot, short of 350 MHz. That test
-       (``test_rcv1_bandwidth_with_the_sized_rcv2_is_350_mhz_at_the_hot_corners``)
-       stays in as a listed miss. Pending as ``cabix:review:3`` and
-       ``cabix:miss:rcv1_bandwidth_with_rcv2``.
+     - Part built. 50 fF under a 40 uA cap reports no design point at the three
+       125 C corners and names the gm/ID ceiling
+       (``test_50_ff_under_40_ua_has_no_point_at_125_c``). With RCV-2 as its
+       load, RCV-1's -3 dB point from the bench's ``.ac`` after extraction is
+       39 MHz at ss_hot and 62 MHz at ff_hot in ``signoff run
+       signoff/rx_tile.toml`` on commit 0ec405a, short of 350 MHz. The same check on the
+       schematic-level receiver
+       (``test_rcv1_bandwidth_with_rcv2_is_350_mhz_at_the_hot_corners``) stays
+       in as a listed miss beside the sizer's
+       (``test_rcv1_bandwidth_with_the_sized_rcv2_is_350_mhz_at_the_hot_corners``).
+       ``cabix size rcv2`` finds no point for the drawn RCV-2 at 350 MHz, so
+       its sizes are pinned by hand and
+       ``test_committed_rcv2_sizes_are_what_the_command_writes`` is a listed
+       miss too. Pending as ``cabix:review:3``,
+       ``cabix:miss:rcv1_bandwidth_with_rcv2`` and
+       ``cabix:miss:rcv2_study_bandwidth``.
    * - 4. LDO droop above 60 mV
      - major
      - At 125 C the 200 um native pass device is in moderate inversion, so a
@@ -94,19 +109,24 @@ Findings of the design review
        fails. ``load_open`` is split into a layout plant that must fail LVS
        and a schematic and layout plant that must fail the gain row, and
        ``tail_half`` halves only the output device of the RCV-2 tail mirror.
-     - Part built. Each row's marker names the ring it requires
-       (``test_marker_names_primitive_pattern_and_ring``), and ``cabix
-       check`` finds the ring in the geometry, not in the marker. Its tests
-       hold a ring present, gapped by one grid step and absent for ptap and
-       nwell (``test_closed_ring_of_the_named_kind_passes``,
-       ``test_ring_with_a_one_grid_gap_fails``, ``test_ring_absent_fails``)
-       and for deep_nwell (``test_deep_nwell_with_its_rings_passes``,
+     - Built. Each row's marker names the ring it requires
+       (``test_marker_names_primitive_pattern_and_ring``), and ``cabix check``
+       finds the ring in the geometry, not in the marker. Its tests hold a ring
+       present, gapped by one grid step and absent for ptap and nwell
+       (``test_closed_ring_of_the_named_kind_passes``,
+       ``test_ring_with_a_one_grid_gap_fails``, ``test_ring_absent_fails``) and
+       for deep_nwell (``test_deep_nwell_with_its_rings_passes``,
        ``test_deep_nwell_with_a_gap_in_one_ring_fails``,
-       ``test_deep_nwell_absent_fails``). ``signoff run
-       signoff/primitives.toml --only faults`` shows ``pair_abab`` and
-       ``ring_removed`` caught by ``make check`` on gallery pairs. The same
-       plants on the tile's RCV-1 pair, ``load_open`` and ``tail_half`` are
-       not built yet. Pending as ``cabix:review:5``.
+       ``test_deep_nwell_absent_fails``). ``signoff run signoff/primitives.toml
+       --only faults`` shows ``pair_abab`` and ``ring_removed`` caught by
+       ``make check`` on gallery pairs. ``signoff run signoff/rx_tile.toml`` on
+       main catches the five receiver faults. ``tail_half`` halves the output
+       device of the RCV-1 tail mirror and fails ``spec:rcv1_gain`` with
+       1.73 V/V at ff_hot and 4 corners outside. ``load_open`` fails the same
+       row with 0.10 V/V at ff_hot and all 7 corners outside, and
+       ``load_open_layout`` fails ``lvs:receiver``. On the receiver's RCV-1
+       pair ``make check`` catches ``pair_abab`` (``FAIL symmetry, dummies``)
+       and ``ring_removed`` (``FAIL ring (marker asks nwell)``).
    * - 6. Sizers and LUT without a defined failure
      - major
      - Some requests have no answer and the plan did not say what happens
@@ -143,8 +163,9 @@ Findings of the design review
        each step.
      - A ``taskset -c 0,1`` CI run with step times, under 60 minutes. Part
        built. Our CI timing note records two-core runs of the primitives
-       gallery and of the tables and sizers (300 s on commit 0d26526). The
-       tile runs are not built yet. Pending as ``cabix:review:7``.
+       gallery, of the tables and sizers (300 s on commit 0d26526) and of the
+       receiver. The LDO and tile runs are not built yet. Pending as
+       ``cabix:review:7``.
    * - 8. LDO loop figures that did not agree
      - minor
      - A 20 uA OTA on a 2 to 3 pF gate reaches 7 to 16 MHz, not 10 to 30 MHz,
@@ -162,9 +183,11 @@ Findings of the design review
      - With EN low the NAND2 outputs 1 and the inverter after it drives OUT
        to 0, so OUT cannot park high as the plan said.
      - The port table says that OUT parks low.
-     - An ``rcv_ac`` case with EN low that checks the OUT level and that no
-       tail current reaches the pairs. Not built yet. Pending as
-       ``cabix:review:9``.
+     - Built. With EN low ``rcv_ac`` prints the OUT level and the summed drain
+       currents of each pair, judged by the rows ``en_low_out``,
+       ``en_low_pair_current_rcv1`` and ``en_low_pair_current_rcv2``. In
+       ``signoff run signoff/rx_tile.toml`` on commit 0ec405a OUT stays at 1.6 mV or less
+       and the pair currents below 0.2 nA.
 
 Second review of the plan
 -------------------------
@@ -234,9 +257,12 @@ that review, and 22 and 23 from a second round of the studies.
      - RCV-1 takes ``pfet_01v8_lvt`` at L 1.0 um with its n-well on
        VDDRX. The servo stays a fallback whose target keeps 90 mV of
        margin.
-     - ``rcv_ac`` printing VS1 - VOC1 - VDSsat of the pair at every
-       corner, and ``rcv1_gain`` at ff_hot. Not built yet. Pending as
-       ``cabix:review:12``.
+     - Built. ``rcv_ac`` prints VS1 - VOC1 - VDSsat of the pair at every
+       corner, held at 90 mV or more by the row ``pair_margin`` and at the six
+       corners away from 27 C by ``pair_margin_tempco``. In ``signoff run
+       signoff/rx_tile.toml`` on commit 0ec405a the tempco view keeps 107.7 mV at ff_hot.
+       The schematic-level test and ``rcv1_gain`` at ff_hot are those of
+       finding 2.
    * - 13. xhigh_po without its temperature coefficient
      - major
      - The kit writes the xhigh_po body as a resistor whose value is an
@@ -246,12 +272,17 @@ that review, and 22 and 23 from a second round of the studies.
      - The receiver rows are also held at the six corners away from 27 C
        with the kit's coefficients applied to every xhigh_po device of
        the extracted netlist, as rows of our own at the same limits.
-     - Part built. The kit's tc1 and tc2, read from its model file and
-       applied to body and heads, match a hand calculation at -40 C and
-       125 C for 2000 and 2300 Ohm/sq
-       (``test_finding_13_tempco_view_against_the_hand_calculation``), and
-       the RCV-1 sizer holds both views at every corner. The corrected
-       receiver rows are not built yet. Pending as ``cabix:review:13``.
+     - Part built. The kit's tc1 and tc2, read from its model file and applied
+       to body and heads, match a hand calculation at -40 C and 125 C for 2000
+       and 2300 Ohm/sq
+       (``test_finding_13_tempco_view_against_the_hand_calculation``). The
+       bench's rewrite of the xhigh_po lines gives the kit's coefficients in
+       ngspice at ss_cold and ff_hot
+       (``test_tempco_view_gives_the_kit_coefficients_at_cold_and_hot``). After
+       extraction the rows ``rcv1_gain_tempco``, ``rcv2_gain_tempco`` and
+       ``pair_margin_tempco`` pass at the six corners away from 27 C in
+       ``signoff run signoff/rx_tile.toml`` on commit 0ec405a. The eye rows in the tempco
+       view are not built yet. Pending as ``cabix:review:13``.
    * - 14. Narrow load strips and the offset row
      - major
      - A 12 kOhm load in 0p35 strips has about 0.6 um2 of body and about
@@ -259,9 +290,10 @@ that review, and 22 and 23 from a second round of the studies.
        the 8 mV row.
      - The loads are 1p41 strips with about 1.4 % sigma, and the offset
        budget counts the loads through ID/gm.
-     - ``offset_sigma`` over 40 samples and the datasheet's budget by
-       source. Not built yet. Pending as ``cabix:review:14`` and
-       ``rx_tile:spec:offset_sigma``.
+     - Part built. ``offset_sigma`` is 1.70 mV over 40 samples after extraction
+       in ``signoff run signoff/rx_tile.toml`` on commit 0ec405a, against the 8 mV row.
+       The budget by source in ``doc/receiver.rst`` is a hand estimate from the
+       kit's mismatch coefficients, not a run. Pending as ``cabix:review:14``.
    * - 15. Droop with EN low and the fast gate path
      - major
      - From a 10 uA bleed the 0 to 400 uA step droops 105 to 167 mV.
@@ -295,13 +327,14 @@ that review, and 22 and 23 from a second round of the studies.
      - The RCV-1 tail is biased from a replica of the load resistor, so
        VOC1 does not follow the resistor's spread in either view. The
        sizer checks headroom and gain in both views.
-     - Part built. The RCV-1 sizer holds headroom and gain in both views
-       at every corner, a replica tail keeps VOC1 equal in both
-       (``test_replica_tail_holds_voc_in_both_views``) and a mirrored tail
-       puts the ff_hot VOC1 of the tempco view at 0.8 of the kit's
+     - Built. In the sizer a replica tail keeps VOC1 equal in both views
+       (``test_replica_tail_holds_voc_in_both_views``) and a mirrored tail puts
+       the ff_hot VOC1 of the tempco view at 0.8 of the kit's
        (``test_mirror_tail_puts_ff_hot_voc_lower_in_the_tempco_view``).
-       ``rcv_ac`` in both views is not built yet. Pending as
-       ``cabix:review:17`` and ``rx_tile:spec:rcv1_gain``.
+       ``rcv_ac`` prints the gain and VS1 - VOC1 - VDSsat in both views
+       (findings 2 and 12). In ``signoff run signoff/rx_tile.toml`` on commit 0ec405a
+       ``rcv1_gain`` is worst at ff_hot with 2.78 and ``rcv1_gain_tempco`` with
+       2.73, against 2.5.
    * - 18. pass_half and the droop row
      - major
      - Halving the native lowered droop at every corner run, since the
@@ -338,8 +371,11 @@ that review, and 22 and 23 from a second round of the studies.
        add about 2.2 minutes and take the budget to 60 minutes.
      - The corrected runs share the plain run's ngspice process where
        the bench allows, and each fault re-runs only its row.
-     - A two-core CI run with each step's time. Not built yet. Pending
-       as ``cabix:review:21``.
+     - A two-core CI run with each step's time. Part built. The ``rcv_ac``
+       tempco view runs in the same ngspice process as the plain run, and our
+       CI timing note gives signoff's time for the whole spec check. The
+       ``rcv_eye`` tempco runs are not built yet. Pending as
+       ``cabix:review:21``.
    * - 22. The cascoded pass device
      - major
      - A second native in series with a static replica gate bias raised
@@ -364,8 +400,14 @@ that review, and 22 and 23 from a second round of the studies.
      - VSET tracks VS1 and the pair grows to 48 to 64 fingers per side.
        The bias loop gets a start-up path and a loop-gain check, and
        every bench seeds its operating point and checks it for range.
-     - ``rcv1_gain`` and ``eye_opening`` at every corner in both views
-       with their margins in the datasheet, the ``tail_half`` pre-run
-       and a start-up transient from zero supply. Not built yet. Pending
-       as ``cabix:review:17``, ``cabix:fault:tail_half`` and
-       ``rx_tile:spec:eye_opening``.
+     - Part built. VSET tracks VS1 and the RCV-1 pair has 48 fingers a side. In
+       ``signoff run signoff/rx_tile.toml`` on commit 0ec405a ``rcv1_gain`` keeps 11 %
+       over its limit at ff_hot (finding 17) and ``tail_half`` misses it by
+       31 % (finding 5). The row ``bias_start`` holds VS1 and VOC1 within
+       0.16 mV of their operating point after a start from zero supply. The
+       bias loop as planned had no compensation and -2 to -30 degrees of phase
+       margin at schematic level. A Miller network from PBIAS to VDR, 1 pF of
+       MIM in four 11 um units in series with one 12.2 kOhm load segment, gives
+       it 62.8 degrees at ff_hot and up to 119 degrees at the other corners
+       after extraction (row ``bias_pm``). ``eye_opening`` in both views is not
+       built yet. Pending as ``rx_tile:spec:eye_opening``.

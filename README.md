@@ -5,10 +5,15 @@ Layout primitives for SKY130 drawn with klayout.db on our own device rows, each 
 ## Fresh machine
 
 ```
-make        # Python environment in .venv, then every gallery cell into build/gallery
-make lut    # gm/ID tables of the specification's sweep and of the sizers' examples, into build/lut
-make check  # cabix check on the gallery's ringed pairs, common-centroid mirrors and resistor arrays
-make test   # pytest, make check, then signoff run on every configuration in signoff/
+make                # Python environment in .venv, the gallery into build/gallery and the receiver into build/blocks
+make rx_tile        # the receiver's layouts and xschem netlists alone, into build/blocks
+make lut            # gm/ID tables of the specification's sweep and of the sizers' examples, into build/lut
+make check          # cabix check on the gallery's ringed pairs, mirrors and resistor arrays, and on rcv1, rcv2 and receiver
+make drc            # DRC part of signoff run signoff/rx_tile.toml
+make lvs            # LVS part, against the xschem netlists
+make pex            # extraction part
+make mc SAMPLES=200 # rcv_ac with 200 mismatch samples and their statistics, outside CI
+make test           # pytest, make check, then signoff run on every configuration in signoff/
 ```
 
 `make test` is the test command that CI runs.
@@ -20,7 +25,7 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 | Configuration | What it signs off |
 | --- | --- |
 | `signoff/primitives.toml` | the primitive gallery: DRC, LVS and extraction of every cell, the extracted 1:4 mirror's ratio, the 6-segment resistor array and the 16-unit MIM array against the kit's own devices at tt, ss_cold and ff_hot, and the faults that `make check` must catch |
-| `signoff/rx_tile.toml` | the tile against the locked specification in `signoff/rx_tile.limits.toml`, with the `lut` bench that holds the sizers' predictions against ngspice on the extracted `lut_devices` cell |
+| `signoff/rx_tile.toml` | the tile against the locked specification in `signoff/rx_tile.limits.toml`: DRC, LVS and extraction of the cells `receiver`, `rcv1`, `rcv2` and `nand_buffer`, the `rcv_ac` bench on the extracted receiver with rows of our own and the receiver's faults, and the `lut` bench that holds the sizers' predictions against ngspice on the extracted `lut_devices` cell |
 
 `signoff/pending` lists every row, cell and fault of the specification that is not built or not met yet.
 
@@ -48,5 +53,9 @@ cabix size pass --dev nfet_03v3_nvt --rreq 646
 ```
 
 `cabix lut` sweeps one finger of a device at every corner of the specification into `build/lut/DEV/wW/CORNER.npz`. Each `cabix size` reads those tables (and sweeps the ones it misses), prints the chosen point at every corner, and writes `build/size/STAGE/sizes.toml` only when every corner holds. `--check` simulates the sized devices with ngspice beside the prediction. `make lut` makes every table that the sizers and the tests read.
+
+## Receiver
+
+The receiver's four blocks, `rcv1`, `rcv2`, `nand_buffer` and `receiver` (the chain with its bias from IBIAS), are in `blocks/`. Each holds an xschem schematic and symbol, the sizes it is drawn from and a `layout.py` that places our primitives. The xschem netlist is the LVS reference. Ports, sizes and the `rcv_ac` figures at every corner are in `doc/receiver.rst`.
 
 The design notes are in `doc/`.
