@@ -71,10 +71,9 @@ check: env rx_tile
 drc lvs pex: rx_tile
 	signoff run signoff/rx_tile.toml --only $@
 
-# More mismatch samples of the receiver than CI runs
+# More mismatch samples of the receiver than CI runs; signoff prints each figure's spread
 mc: rx_tile
 	signoff sim signoff/rx_tile.toml rcv_ac --samples $(SAMPLES)
-	$(BIN)/python -m cabix.measure.samples build/signoff/rx_tile/spec/values.csv
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 

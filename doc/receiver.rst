@@ -711,8 +711,8 @@ Forty samples at tt, same run:
      - 176.7
      - 192.6
 
-``make mc SAMPLES=200`` runs the same bench on more samples outside CI and
-prints these statistics.
+``make mc SAMPLES=200`` runs the same bench on more samples outside CI
+(``signoff sim``), which prints each figure's range and sigma.
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -814,7 +814,7 @@ Tests
   (``test_rcv1_at_ff_hot_keeps_its_margin_and_gain_in_both_views``) and 3
   (``test_rcv1_bandwidth_with_rcv2_is_350_mhz_at_the_hot_corners``, a listed
   miss).
-- ``tests/test_measure.py`` and ``tests/test_samples.py``: the crossing,
-  offset, gain, bandwidth, loop-gain, phase-margin, node and sample readers
-  against hand calculations, limits and garbled input.
+- ``tests/test_measure.py``: the crossing, offset, gain, bandwidth,
+  loop-gain, phase-margin and node readers against hand calculations, limits
+  and garbled input.
 - ``tests/test_route.py``: the channel router's joins, spacing and refusals.
