@@ -229,3 +229,18 @@ class Channel:
     def _via3(self, x, y):
         size = nm(rule("via3_size")) // 2
         self.cell.box("via3", x - size, y - size, x + size, y + size)
+
+
+def lengthen(cell, columns=2):
+    """Run a short row's pinned met2 tracks out to the left, a number of channel columns per track.
+
+    The channel gives every pinned track a met3 column at an x of its own, and
+    a row of one to three fingers is too short to hold a column for each of
+    its nets. The facing row's columns need the same span, hence two.
+    """
+    width = nm(rule("via3_size")) + 2 * nm(rule("met3_enclose_via3_one"))
+    pitch = -(-(width + nm(rule("met3_space"))) // 50) * 50
+    pins = [box for port in cell.ports for metal, box in port.shapes if metal == "met2"]
+    extra = columns * len(pins) * pitch
+    for x1, y1, _, y2 in pins:
+        cell.box("met2", x1 - extra, y1, x1, y2)

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cabix.cell import Cell  # noqa: E402
 from cabix.primitive.transistors import Transistors  # noqa: E402
-from cabix.route import Channel  # noqa: E402
+from cabix.route import Channel, lengthen  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NAME = "nand_buffer"
@@ -50,20 +50,6 @@ def value(path, table, entry, key):
 
 
 # ROWS
-def lengthen(cell):
-    """Run a short row's pinned met2 tracks out to the left, two router columns per track.
-
-    The router gives every pinned track a met3 column at an x of its own, and
-    a row of one to three fingers is too short to hold a column for each of
-    its nets. The facing row's columns need the same span, hence two.
-    """
-    pitch = Channel(Cell("probe")).column_pitch
-    pins = [box for port in cell.ports for metal, box in port.shapes if metal == "met2"]
-    extra = 2 * len(pins) * pitch
-    for x1, y1, _, y2 in pins:
-        cell.box("met2", x1 - extra, y1, x1, y2)
-
-
 def row(size, letters, source, drains, gates, body):
     """One Transistors row whose body is its own port, joined to the body's net in the channel.
 

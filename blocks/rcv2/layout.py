@@ -10,7 +10,7 @@ from cabix.cell import Cell  # noqa: E402
 from cabix.primitive import DiffPair, GuardRing, Mirror  # noqa: E402
 from cabix.primitive.mirror import mirror_pattern  # noqa: E402
 from cabix.primitive.transistors import Transistors  # noqa: E402
-from cabix.route import Channel  # noqa: E402
+from cabix.route import Channel, lengthen  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NAME = "rcv2"
@@ -78,20 +78,6 @@ def mirror_units(ratio, what):
 
 
 # ROWS
-def lengthen(cell):
-    """Run a short row's pinned met2 tracks out to the left, two router columns per track.
-
-    The router gives every pinned track a met3 column at an x of its own, and
-    a row of two fingers is too short to hold a column for each of its nets.
-    The facing row's columns need the same span, hence two.
-    """
-    pitch = Channel(Cell("probe")).column_pitch
-    pins = [box for port in cell.ports for metal, box in port.shapes if metal == "met2"]
-    extra = 2 * len(pins) * pitch
-    for x1, y1, _, y2 in pins:
-        cell.box("met2", x1 - extra, y1, x1, y2)
-
-
 def parts(sizes):
     pair, mirror, tail, switch, stage = (sizes[table] for table in TABLES)
 
