@@ -273,7 +273,7 @@ layout and not an assembly of the block layouts.
      - DRC, LVS, extraction; no matched row
    * - receiver
      - 309.4 x 54.0 um
-     - DRC, LVS, extraction; cabix check on 8 rows
+     - DRC, LVS, extraction; cabix check on 9 rows
 
 The LVS reference of each cell is xschem's netlist of its committed
 schematic (``blocks/NAME/NAME.sch``), which the layout script writes with
@@ -804,9 +804,10 @@ Tests
 -----
 
 - ``tests/test_block_rcv1.py``, ``test_block_rcv2.py``,
-  ``test_block_nand_buffer.py``: each block's devices against the plan, its
-  committed schematic against the script and against xschem's netlist,
-  ``cabix check`` on its GDS, and garbled or missing sizes.
+  ``test_block_nand_buffer.py``, ``test_block_receiver.py``: each block's
+  devices against the plan, its committed schematic against the script and
+  against xschem's netlist, ``cabix check`` on its GDS, and garbled or
+  missing sizes.
 - ``tests/test_rcv_ac.py``: the tempco view against the hand calculation,
   the netlist reader, the operating-point choice, corner and sample runs of
   the bench on the schematic-level receiver in ``tests/cases``, an open load

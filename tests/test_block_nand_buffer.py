@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from cabix import netlist, xschem
+from cabix.block import note
 from cabix.check import CheckError, check_file
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,7 +59,7 @@ def test_devices_equal_the_plan(cell):
 
 
 def test_committed_schematic_is_what_the_script_writes(cell):
-    assert (FOLDER / "nand_buffer.sch").read_text() == cell.schematic(layout.note())
+    assert (FOLDER / "nand_buffer.sch").read_text() == cell.schematic(note("nand_buffer"))
     assert (FOLDER / "nand_buffer.sym").read_text() == cell.symbol()
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from cabix import netlist, xschem
+from cabix.block import note
 from cabix.check import check_file
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,7 +107,7 @@ def test_ports_follow_the_plans_subckt_line(block):
 
 # SCHEMATIC
 def test_committed_schematic_is_the_scripts(block):
-    assert (FOLDER / "rcv1.sch").read_text() == layout.schematic(block)
+    assert (FOLDER / "rcv1.sch").read_text() == block.schematic(note("rcv1"))
     assert (FOLDER / "rcv1.sym").read_text() == block.symbol()
 
 

@@ -1,4 +1,3 @@
-import argparse
 import sys
 import tomllib
 from math import gcd
@@ -6,16 +5,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cabix.cell import Cell  # noqa: E402
 from cabix.primitive import DiffPair, GuardRing, Mirror  # noqa: E402
 from cabix.primitive.mirror import mirror_pattern  # noqa: E402
 from cabix.primitive.transistors import Transistors  # noqa: E402
-from cabix.route import Channel, lengthen  # noqa: E402
+from cabix import block  # noqa: E402
+from cabix.route import lengthen  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NAME = "rcv2"
 PORTS = ["VDDRX", "VSS", "INA", "INB", "EN", "ENB", "NB", "OUT"]
-SUPPLY_WIDTH = 1000
 
 # Keys that each sizes table must hold, fingers counted per side
 DEVICE_KEYS = ("dev", "w", "l", "fingers")
@@ -123,39 +121,11 @@ def parts(sizes):
 
 # BLOCK
 def build(sizes):
-    cell = Cell(NAME)
-    for port in PORTS:
-        cell.add_port(port)
-    channel = Channel(cell)
-    for part, row, nets, prefix in parts(sizes):
-        channel.add(part, row, nets, prefix)
-    channel.width("VDDRX", SUPPLY_WIDTH)
-    channel.width("VSS", SUPPLY_WIDTH)
-    channel.build(ports=PORTS)
-    return cell
-
-
-def note():
-    return f"Written by blocks/{NAME}/layout.py --schematic from its sizes file. Edit the script, not this schematic."
+    return block.route(NAME, PORTS, parts(sizes), supplies=("VDDRX", "VSS"))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=f"blocks/{NAME}/layout.py")
-    parser.add_argument("--sizes", default=str(HERE / "sizes.toml"), help=f"default blocks/{NAME}/sizes.toml")
-    parser.add_argument("--out", default=f"build/blocks/{NAME}")
-    parser.add_argument("--schematic", action="store_true",
-                        help=f"also write the committed schematic and symbol into blocks/{NAME}")
-    args = parser.parse_args(argv)
-    try:
-        cell = build(read_sizes(args.sizes))
-        print(cell.write(args.out))
-    except ValueError as error:
-        print(f"{NAME} layout: {error}", file=sys.stderr)
-        return 1
-    if args.schematic:
-        (HERE / f"{NAME}.sch").write_text(cell.schematic(note()))
-        (HERE / f"{NAME}.sym").write_text(cell.symbol())
-    return 0
+    return block.main(argv, NAME, HERE, read_sizes, build)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import importlib.util
 import sys
 import tomllib
@@ -7,10 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from cabix.cell import Cell  # noqa: E402
+from cabix import block  # noqa: E402
 from cabix.primitive import GuardRing, Mirror  # noqa: E402
 from cabix.primitive.transistors import Transistors  # noqa: E402
-from cabix.route import Channel  # noqa: E402
 
 PORTS = ["VDDRX", "VSS", "DQ", "VREF", "EN", "IBIAS", "OUT"]
 BLOCKS = ("rcv1", "rcv2", "nand_buffer")
@@ -25,7 +23,7 @@ JOINS = {
 }
 
 
-def block(name):
+def load(name):
     path = ROOT / "blocks" / name / "layout.py"
     spec = importlib.util.spec_from_file_location(f"block_{name}", path)
     module = importlib.util.module_from_spec(spec)
@@ -71,31 +69,12 @@ def parts(sizes, blocks):
 
 
 def build(sizes):
-    cell = Cell("receiver")
-    for port in PORTS:
-        cell.add_port(port)
-    channel = Channel(cell)
-    for part, row, nets, prefix in parts(sizes, {name: block(name) for name in BLOCKS}):
-        channel.add(part, row, nets, prefix)
-    for supply in ("VDDRX", "VSS"):
-        channel.width(supply, 1000)
-    channel.build(ports=PORTS)
-    return cell
+    return block.route("receiver", PORTS, parts(sizes, {name: load(name) for name in BLOCKS}))
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--sizes", default=str(ROOT / "blocks" / "receiver" / "sizes.toml"))
-    parser.add_argument("--out", default="build/blocks/receiver")
-    parser.add_argument("--schematic", action="store_true", help="write the schematic and symbol into blocks/receiver")
-    args = parser.parse_args()
-    cell = build(read_sizes(args.sizes))
-    print(cell.write(args.out))
-    if args.schematic:
-        folder = ROOT / "blocks" / "receiver"
-        (folder / "receiver.sch").write_text(cell.schematic("written by blocks/receiver/layout.py --schematic"))
-        (folder / "receiver.sym").write_text(cell.symbol())
+def main(argv=None):
+    return block.main(argv, "receiver", ROOT / "blocks" / "receiver", read_sizes, build)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

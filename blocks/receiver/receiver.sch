@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {written by blocks/receiver/layout.py --schematic} -400 -160 0 0 0.4 0.4 {}
+T {Written by blocks/receiver/layout.py --schematic from its sizes file. Edit the script, not this schematic.} -400 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 2 0 {name=port1 lab=VDDRX sim_pinnumber=1}
 N -400 0 -360 0 {lab=VDDRX}
 C {lab_pin.sym} -360 0 0 1 {name=lab1 lab=VDDRX}
