@@ -37,13 +37,15 @@ RANGES = {"S1": (0.3, 1.05), "OUTA": (0.12, 0.5), "OUTB": (0.12, 0.5), "VSR": (0
 PLAIN = "option noopiter=0 gminsteps=1 srcsteps=1"
 STEPPED = "option noopiter gminsteps=0 srcsteps=1"
 GMIN = "option noopiter gminsteps=1 srcsteps=0"
+AGREE = 1e-3
+RAIL = 0.05
+
+# The .ac gains against the DC gains of the finest offset sweep
+AC_AGREE = 0.1
 
 # RCV-1's -3 dB point from the same .ac, with RCV-2 as its load (design review, finding 3)
 BAND_POINTS = 10
 BAND_STOP = 1e10
-AC_AGREE = 0.1
-AGREE = 1e-3
-RAIL = 0.05
 
 # Figure, net
 PROBES = {"vs1_v": "S1", "voc1_v": "OUTA", "vsr_v": "VSR", "vdr_v": "VDR", "vset_v": "VSET", "pbias_v": "PBIAS",
