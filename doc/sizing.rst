@@ -298,6 +298,174 @@ build/size/rcv1/sizes.toml --check`` with RCV-1's VOC1 of 0.28 V holds with
    ff_cold  0.280  0.265   0.015   0.241     0.694     +128       +381     +103   21.23    6.79  43.71  6.76     519   37.1    yes
    ff_hot   0.280  0.403  -0.123   0.301     0.497     +148        +30     +177   13.75    4.54  43.71  5.08     405   37.7    yes
 
+RCV-1 tracking tail
+~~~~~~~~~~~~~~~~~~~
+
+``--tail tracking`` sizes RCV-1 with the tail of the receiver plan. An OTA
+holds the drain VDR of a replica pair device at VSET, a tap of a load string
+on VDDRX, so the replica device carries VSET / Rrep into a replica string.
+A tracking string from the replica's source VSR to VSS draws VSR / Rtrack.
+The replica tail carries both currents and the tail mirrors it. Every
+resistor is a load segment, so
+
+   VOC1 = (tail / replica tail) / 2 x (VSET / replica segments + VSR / track segments)
+
+holds in both resistor views and moves only with VSR.
+
+- At each corner and view we solve VSR from the replica device's own
+  current and its drain at VSET, then VOC1 from the equation above,
+  ID = VOC1 / RL and VS1 from the pair, as ``--tail replica`` does.
+- We don't take VSR as VS1. At ff_hot the replica device's VDS is 37 mV
+  below the pair's (0.175 against 0.212 V), and VSR = VS1 puts VOC1 7 mV
+  under the simulated network, on the optimistic side of the headroom
+  rule. Solved from the replica device, VOC1 comes within 1.3 mV there.
+- ``--fingers N`` pins the pair's fingers in every tail mode. Without it the
+  gm/ID sweep sets them as before.
+- The OTA and the EN switches are not sized from the tables. The sizer
+  writes them from their options and says so in the printed request.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Sets
+   * - ``--ratio``
+     - 17:4
+     - fingers of the tail and of the replica tail, W and L from ``--tail-size`` (4:1)
+   * - ``--replica``, ``--track``
+     - 8, 6
+     - load segments of the replica and tracking strings
+   * - ``--vset-tap``
+     - 4:16
+     - VSET as a tap 4 segments above VSS of a 16-segment string, 0.3 V
+   * - ``--replica-fingers``
+     - 6
+     - fingers of the replica pair device, at the pair's W and L
+   * - ``--switch``
+     - 4:0.35:4
+     - W:L:fingers of each steering switch, pfet_01v8_lvt
+   * - ``--ota-pair``, ``--ota-load``, ``--ota-tail``
+     - 4:0.57:2, 2:1:2, 2:1:2
+     - the OTA's nfet_03v3_nvt pair, pfet_01v8_lvt mirror and nfet_01v8 tail on NB
+   * - ``--miller``
+     - 4:11:1
+     - the bias loop's Miller network: MIM units, their side in um, and the load segments of its zero
+
+The sizes file gains ``[rcv1.tail]``, ``[rcv1.switch]``, ``[rcv1.replica]``,
+``[rcv1.ota]`` and ``[rcv1.compensation]``, and VSR, the tail current and
+the tail gate per corner and view. The check deck holds the Miller network
+too, which is open at DC.
+
+``cabix size rcv1 --areq 2.5 --tail tracking --fingers 48`` on commit
+fbea8c5 holds at every corner in both views and wrote
+``blocks/rcv1/sizes.toml``. VOC1 runs from 0.248 to 0.380 V and ff_hot sets
+both rows.
+
+.. code-block:: text
+
+   corner   view    RL kOhm  VSR V  VOC V  ID uA  gm/ID  |VGS| V  VS1 V  VS1-VOC1 V  VDSsat V  margin mV  gain   f-3dB MHz  result
+   -------  ------  -------  -----  -----  -----  -----  -------  -----  ----------  --------  ---------  -----  ---------  ------
+   tt          kit    12.20  0.677  0.319   26.2   16.0    0.591  0.681       0.361     0.082        189  4.537        161    pass
+   tt       tempco    12.14  0.677  0.319   26.3   16.0    0.591  0.681       0.361     0.082        189  4.535        161    pass
+   tt_cold     kit    12.19  0.782  0.356   29.2   18.4    0.700  0.790       0.434     0.069        275  5.785        163    pass
+   tt_cold  tempco    14.26  0.775  0.354   24.8   18.8    0.693  0.783       0.429     0.065        274  5.833        140    pass
+   tt_hot      kit    12.17  0.534  0.269   22.1   14.2    0.437  0.527       0.258     0.100         68  3.283        174    pass
+   tt_hot   tempco     9.50  0.549  0.274   28.9   13.6    0.453  0.543       0.269     0.109         69  3.221        229    pass
+   ss_cold     kit    14.02  0.847  0.380   27.1   18.5    0.768  0.858       0.479     0.064        325  6.179        135    pass
+   ss_cold  tempco    16.54  0.840  0.377   22.8   18.9    0.761  0.851       0.474     0.060        323  6.230        115    pass
+   ss_hot      kit    14.00  0.598  0.292   20.8   14.5    0.506  0.596       0.305     0.095        120  3.731        135    pass
+   ss_hot   tempco    10.72  0.613  0.297   27.7   13.9    0.523  0.613       0.316     0.104        122  3.656        179    pass
+   ff_cold     kit    10.37  0.717  0.334   32.2   18.0    0.633  0.723       0.389     0.075        224  5.304        204    pass
+   ff_cold  tempco    12.03  0.711  0.331   27.6   18.4    0.626  0.716       0.384     0.070        224  5.376        176    pass
+   ff_hot      kit    10.35  0.475  0.248   24.0   13.8    0.370  0.460       0.212     0.107         15  2.766        253    pass
+   ff_hot   tempco     8.23  0.489  0.253   30.7   13.2    0.385  0.475       0.222     0.116         16  2.723        342    pass
+
+The bandwidth column uses the planning RCV-2 pair as the load, since the
+command names no ``--rcv2`` file.
+
+With ``--check`` the tracking deck runs the whole network in place of the
+ideal tail source. It holds the OTA with its tail on NB, fed from a diode at
+5 uA a finger, the three strings segment by segment, the tail mirror and both
+switches with EN high, and seeds VS1, VSR, VDR and the tail gate. The largest
+errors over the seven corners on the same commit are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest error
+   * - gain
+     - 1.84 % (ss_cold)
+   * - VOC1 and the tail current
+     - 2.91 % (ss_cold)
+   * - VS1
+     - 0.17 % (ff_hot)
+   * - VSR
+     - 0.68 % (ff_hot)
+   * - tail gate
+     - 0.23 % (ff_hot)
+   * - VDR against VSET
+     - 3.45 % (ss_hot)
+   * - f-3dB
+     - 0.13 % (ff_hot)
+
+- The sizer takes the mirror at 17:4, but the main tail's drain sits a
+  switch drop below the replica tail's. Its smaller VDS takes a few percent
+  off the tail current at the cold corners, so VOC1 reads high there.
+- The OTA holds VDR up to 10.7 mV above VSET at the hot corners, which the
+  sizer leaves out. At ff_hot it lifts VOC1 by about 1 % and nearly cancels
+  the tail's loss there, which is why VOC1 at ff_hot agrees within 0.52 %.
+
+RCV-2 with its tail on NB
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``--tail-fingers N`` puts the tail on NB at 5 uA a finger (``--nb``), which
+fixes the current at N x 2.5 uA a side. ``--mirror-fingers`` needs it,
+``--mirror-l`` sets the mirror's length, and the pair's fingers are swept
+from 1 to 64 at that current. We take the count that leaves the most margin
+on the nearer of gain and bandwidth at its worst row. With nothing held, the
+sizer prints the count nearest to holding and its worst miss.
+
+The sizes file gains ``[rcv2.stage]`` with the output stage's PMOS at a
+quarter of the mirror's fingers and its NMOS at an eighth of the tail's, on
+the same devices, and ``[rcv2.switch]`` (nfet_01v8, W 2 um, L 0.15 um, one
+finger, ``--switch``). Pinned counts that don't divide fail at once.
+
+``cabix size rcv2 --areq 5 --cl 20f --l 0.57 --rcv1 blocks/rcv1/sizes.toml
+--mirror-l 1.0 --mirror-fingers 32 --tail-fingers 16`` on commit fbea8c5
+has no design point and writes no sizes file:
+
+.. code-block:: text
+
+   cabix size rcv2: no design point: nfet_03v3_nvt pair at ss_hot: bandwidth 151 MHz into 72.4 fF at 40.00 uA per side (7 pair, 32 mirror and 16 tail fingers), 199 MHz short of 350 MHz
+
+- At the nearest count, 7 pair fingers, gain and headroom hold at every
+  corner in both views (gain 6.20 at ss_cold, 32 mV of pair headroom). The
+  bandwidth fails at every corner, 151 to 261 MHz, and no count from 1 to
+  64 holds it. The ``--check`` run puts the bandwidth within 2.4 % of the
+  prediction.
+- The output carries 72 fF at ss_hot against the 20 fF load. The rest is
+  the drains and gate-drain capacitance of the 32 mirror fingers and the
+  pair. Algorithm 2 at tt, with this mirror at gm3/ID 11.5 S/A, finds that
+  self-loading holds the stage under 204 MHz at any current.
+- The output stage's PMOS gate adds 57 to 68 fF to the output, which
+  ``--cl 20f`` does not hold, so the real bandwidth is lower still.
+- ``--mirror-l 0.5 --mirror-fingers 16 --tail-fingers 32`` on the same
+  request holds at every corner in both views with 14 pair fingers at
+  80 uA a side. Its mirror keeps 7 mV of headroom at ff_hot.
+
+``test_committed_rcv2_sizes_are_what_the_command_writes`` stays in as the
+listed miss ``cabix:miss:rcv2_study_bandwidth``.
+
+``tests/test_size_tracking.py`` holds the network at ff_hot against a hand
+calculation (VOC1 = 0.0797 V + 0.354 x VSR), ``--areq`` 0.001 over and under
+the least gain (2.723, ff_hot tempco), garbled tracking options, the check
+deck at ff_hot, RCV-2 on the tracking file, and the committed
+``blocks/rcv1/sizes.toml`` against a fresh run of its command. On commit
+fbea8c5 the tracking sizer took 1.6 s (3.8 s with ``--check --jobs 2``) and
+the pinned RCV-2 4.4 s (6.3 s), medians of three on 8 shared cores.
+
 LDO pass device
 ~~~~~~~~~~~~~~~
 
