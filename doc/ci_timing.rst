@@ -11,6 +11,58 @@ HOME, pinned to two cores::
 the Makefile writes its time to ``build/steps.txt``, which CI prints with the
 whole run's time.
 
+Run on commit 0ec405a
+---------------------
+
+This is the receiver blocks' CI. It adds ``make rx_tile``, the receiver's
+four cells, the ``rcv_ac`` bench at seven corners (both resistor views,
+start-up and loop gain) and 40 mismatch samples, and five faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What runs
+     - Time
+   * - gallery
+     - the 36 gallery cells, after the Python environment
+     - 2 s
+   * - lut
+     - as before
+     - 155 s
+   * - rx_tile
+     - layouts of rcv1, rcv2, nand_buffer and receiver, and xschem's netlist
+       of each committed schematic
+     - 6 s
+   * - pytest
+     - 669 cases and 4 listed misses
+     - 89 s
+   * - check
+     - ``cabix check`` on the 9 checked gallery cells and on rcv1, rcv2 and
+       receiver
+     - 3 s
+   * - signoff-primitives
+     - as before
+     - 46 s
+   * - blocks
+     - the ``lut_devices`` cell
+     - 1 s
+   * - signoff-rx_tile
+     - ``signoff run signoff/rx_tile.toml``: DRC (15 s), LVS (24 s) and
+       extraction (24 s) of five cells, the spec check (163 s) with rcv_ac
+       at 7 corners and 40 samples and the lut bench at 7 corners, and the
+       faults (117 s): tail_half and load_open re-extract the receiver and
+       re-run rcv1_gain at 7 corners, load_open_layout re-runs LVS, and
+       pair_abab and ring_removed run ``make check``
+     - 281 s
+   * - total
+     - wall time of ``make -k test``, with the Python environment
+     - 600 s
+
+The checks of a sign-off run overlap, so their times add up to more than the
+step's. rcv_ac with its tempco view takes under 3 minutes of the 7 that the
+plan's budget gives rcv_ac and the tempco runs, so no bench was shortened.
+
 Run on commit 0d26526
 ---------------------
 
