@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from cabix.cell import Cell
@@ -12,6 +13,37 @@ def note(name):
     return f"Written by blocks/{name}/layout.py --schematic from its sizes file. Edit the script, not this schematic."
 
 
+# SIZES
+def load(path):
+    """A block's sizes file as a dict; a missing or garbled file fails naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"sizes file {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not a sizes file: {error}") from None
+
+
+def value(path, table, entry, key):
+    """One size of a table: dev a device name, w and l lengths in um, any other key a finger count."""
+    if key not in entry:
+        raise ValueError(f"{path}: [{table}] has no {key}")
+    found = entry[key]
+    if key == "dev":
+        if not isinstance(found, str) or not found:
+            raise ValueError(f"{path}: [{table}] dev = {found!r} is not a device name")
+        return found
+    if key in ("w", "l"):
+        if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
+            raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a length in um")
+        return float(found)
+    if isinstance(found, bool) or not isinstance(found, int) or found < 1:
+        raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a whole number of fingers")
+    return found
+
+
+# LAYOUT
 def route(name, ports, parts, supplies=("VDDRX", "VSS")):
     """A block of rows joined in one channel; parts are (cell, row, nets, prefix) and supplies get wide lines."""
     cell = Cell(name)

@@ -1,5 +1,4 @@
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -18,34 +17,15 @@ KEYS = ("dev", "w", "l")
 # SIZES
 def read_sizes(path):
     """The sizes tables of the NAND buffer from a sizes file; a missing or garbled entry fails naming it."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sizes file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path} is not a sizes file: {error}") from None
+    data = block.load(path)
     stage = data.get(NAME)
     sizes = {}
     for table in TABLES:
         entry = stage.get(table) if isinstance(stage, dict) else None
         if not isinstance(entry, dict):
             raise ValueError(f"{path} has no [{NAME}.{table}]")
-        sizes[table] = {key: value(path, f"{NAME}.{table}", entry, key) for key in KEYS}
+        sizes[table] = {key: block.value(path, f"{NAME}.{table}", entry, key) for key in KEYS}
     return sizes
-
-
-def value(path, table, entry, key):
-    if key not in entry:
-        raise ValueError(f"{path}: [{table}] has no {key}")
-    found = entry[key]
-    if key == "dev":
-        if not isinstance(found, str) or not found:
-            raise ValueError(f"{path}: [{table}] dev = {found!r} is not a device name")
-        return found
-    if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
-        raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a length in um")
-    return float(found)
 
 
 # ROWS

@@ -1,5 +1,4 @@
 import sys
-import tomllib
 from math import gcd
 from pathlib import Path
 
@@ -29,38 +28,15 @@ TABLES = {
 # SIZES
 def read_sizes(path):
     """The sizes tables of RCV-2 from a sizes file; a missing or garbled entry fails naming it."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sizes file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path} is not a sizes file: {error}") from None
+    data = block.load(path)
     stage = data.get(NAME)
     sizes = {}
     for table, keys in TABLES.items():
         entry = stage.get(table) if isinstance(stage, dict) else None
         if not isinstance(entry, dict):
             raise ValueError(f"{path} has no [{NAME}.{table}]")
-        sizes[table] = {key: value(path, f"{NAME}.{table}", entry, key) for key in keys}
+        sizes[table] = {key: block.value(path, f"{NAME}.{table}", entry, key) for key in keys}
     return sizes
-
-
-def value(path, table, entry, key):
-    if key not in entry:
-        raise ValueError(f"{path}: [{table}] has no {key}")
-    found = entry[key]
-    if key == "dev":
-        if not isinstance(found, str) or not found:
-            raise ValueError(f"{path}: [{table}] dev = {found!r} is not a device name")
-        return found
-    if key in ("w", "l"):
-        if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
-            raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a length in um")
-        return float(found)
-    if isinstance(found, bool) or not isinstance(found, int) or found < 1:
-        raise ValueError(f"{path}: [{table}] {key} = {found!r} is not a whole number of fingers")
-    return found
 
 
 def mirror_units(ratio, what):

@@ -1,6 +1,5 @@
 import importlib.util
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,14 +31,7 @@ def load(name):
 
 
 def read_sizes(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"sizes file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"sizes file {path} can't be read: {error}") from None
-    return data
+    return block.load(path)
 
 
 def bias(sizes):
