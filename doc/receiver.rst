@@ -7,8 +7,9 @@ reference paper's section II.A. RCV-1 is a PMOS pair with xhigh_po loads,
 RCV-2 a native pair with a PMOS mirror load, and a NAND2 and an inverter
 restore a full-swing edge and park OUT low when EN is low. This note covers
 the blocks, their sizes, the bias loop, the layout, the ``rcv_ac`` bench and
-the figures after extraction. The eye (row 2) is the next step of the
-receiver, and its speed is the open point of this one (see Bandwidth).
+the figures after extraction. The receiver as drawn fails row 2 of the
+specification: it does not recover 500 Mb/s PRBS7 data, and its eye is
+closed at tt, ss_cold and ff_hot (see Bandwidth).
 
 Ports
 -----
@@ -770,7 +771,8 @@ at ss_hot in any of the variants tried (48 or 24 fingers, L 1 or 0.5 um,
 RCV-2's mirror at L 1 or 0.5 um, with and without the output stage). RCV-2's
 output also slews slowly from the rail, since the output stage's PMOS gate
 puts some 70 fF on it. These runs were scratch studies and are not in the
-project. The eye is the next step of the receiver, and it starts from a
+project. The drawn receiver, extracted, fails the same way at tt, ss_cold
+and ff_hot. The eye is the next step of the receiver, and it starts from a
 faster RCV-1 and RCV-2.
 
 Faults

@@ -56,6 +56,6 @@ cabix size pass --dev nfet_03v3_nvt --rreq 646
 
 ## Receiver
 
-The receiver's four blocks, `rcv1`, `rcv2`, `nand_buffer` and `receiver` (the chain with its bias from IBIAS), are in `blocks/`. Each holds an xschem schematic and symbol, the sizes it is drawn from and a `layout.py` that places our primitives. The xschem netlist is the LVS reference. Ports, sizes and the `rcv_ac` figures at every corner are in `doc/receiver.rst`.
+The receiver's four blocks, `rcv1`, `rcv2`, `nand_buffer` and `receiver` (the chain with its bias from IBIAS), are in `blocks/`. Each holds an xschem schematic and symbol, the sizes it is drawn from and a `layout.py` that places our primitives. The xschem netlist is the LVS reference. Ports, sizes and the `rcv_ac` figures at every corner are in `doc/receiver.rst`. The receiver does not meet row 2 yet (the 500 Mb/s eye), which stays on `signoff/pending`.
 
 The design notes are in `doc/`.
